@@ -1,10 +1,12 @@
 Design review findings
 ======================
 
-The design review of the plan found twelve cases in which the first plan failed, each worked through
+The design review of the plan found twelve cases in which the first plan failed, and a second round on
+the changed engine, the table reach and the slice's work items found five more. Each was worked through
 with short ngspice runs on sky130A. The plan was changed for every one of them, and the table below
-gives the failing case, the change and the test or run that now holds the project to it. Findings that
-concern the slice stand on the pending list under the key given, until the part and its test exist.
+gives the failing case, the change and the test or run that now holds the project to it. Findings whose
+test belongs to a part that is not built yet stand on the pending list under the key given, until the
+part and its test exist.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -117,6 +119,59 @@ concern the slice stand on the pending list under the key given, until the part 
      - step_ns comes from the measured cycle time with margin, fault builds rerun only the paired trap
        runs, and every stage prints its time.
      - The signoff stage times of the slice configuration. Pending as ``slice/configuration``.
+   * - 13
+     - With 300 traps (91.6 mV) in the BL-side pass gate at ss, 125 C, 1.60 V, the read that
+       discharges BL moved from 380.38 to 410.11 ps and the read that discharges BLB by 0.0001 ps, the
+       size of the twin scatter. A check that held both reads to the same sign, 25% and ten times the
+       scatter failed a correct build, or was undecided, by chance.
+     - high
+     - The rule holds each read that flows through a trapped device, and every other read must stay
+       below the floor of ten times the scatter.
+     - The trap shift check on the slice, with a case of about 300 traps in a BL-side pass gate.
+       Pending as ``review/trap_shift_untrapped_read``.
+   * - 14
+     - The kit's dfxtp_1 has constraint tables over 0.01, 2.5 and 5 ns slews. At tt 37 of 48
+       neighbouring steps exceed 64 ps and at ss, 100 C all 48 do, and at ss, -40 C, 1.60 V setup
+       reaches 2.93 ns and hold -2.41 ns, outside a bracket of +-2 ns. A 5 ns ramp lasts 8.3 ns, so a
+       reference taken at a separation of 2 ns is taken while D still moves.
+     - high
+     - The points of a table run as one batch in lockstep, each with its own bracket. A bracket
+       without a passing and a failing end is doubled, at most four times, before the run stops and
+       names it. The reference delay is taken at a separation beyond both full ramps plus 2 ns.
+     - The setup and hold bisection of the leaf flip-flops on dfxtp_1, with a bracket that only a
+       doubling opens and one that none opens. Pending as ``review/bisection_brackets``.
+   * - 15
+     - A sense-input trap serves all 16 rows. Four neighbours, two values and two writes each, with 16
+       reads after every write, make 4,352 cycles, about 47 minutes of ngspice and 141 at three times
+       that.
+     - high
+     - After each neighbour write only the trapped row and the neighbour are read, and every word is
+       read once at the end. A trap that serves every row fills and reads every word with each value
+       and runs the neighbour sequence on the slowest row. The full sequence belongs to the release
+       set, and the budget gains a row for the functional run.
+     - The functional run of the trap corners, with its time printed by ``.ci/run``. Pending as
+       ``review/functional_run_budget``.
+   * - 16
+     - At the plan's own costs the side states took 6.4 minutes rather than 4, the period 5.4 rather
+       than 3 and the tables 3.5 rather than 2, so CI came to 52 minutes before the functional run
+       and to 69 at the engine's measured six times ngspice.
+     - medium
+     - The rows are counted at measured costs. CI keeps a 3 by 3 access table and scalar constraints,
+       the period bisection starts from a 64 ps bracket about its measured internal delays, ngspice
+       references run a fixed sample, and the slice's CI stages are planned on the engine reaching
+       its target, which the engine work measures first.
+     - The engine benchmark against ngspice and the stage times that ``.ci/run`` prints, once the
+       slice's stages run in CI. Pending as ``review/ci_budget``.
+   * - 17
+     - The detector fires SAE near 0.6 VPWR, so the split at SAE is at least 560 mV at 1.40 V. 1000
+       traps in a pass gate (0.306 V) or a pull-down (0.204 V) still read correctly at ss, 125 C,
+       1.60 V, at tt, 25 C, 1.80 V and at ff, -40 C, 1.95 V, with a split of 1.6 to 2.1 V. A test
+       just past the breaking count then lies beyond the count limit.
+     - medium
+     - The trap work measures which site and corner, if any, break a read or a write within range and
+       records it. The stop of the functional run is tested on a case netlist in ``tests/cases`` whose
+       device breaks a write, an input of the test and not a change to the product.
+     - The functional run's stop on that case netlist. Pending as ``review/functional_stop_case``.
 
 Cases from the second review of the plan
 -----------------------------------------
@@ -407,3 +462,41 @@ fail and stay open.
      - none
      - Holds.
      - The table playback check, which now compares the body current.
+
+Measured reasons behind constants in the code
+---------------------------------------------
+
+The code keeps the short reason for these values, and the runs that chose them are kept here. They
+were ngspice 45 runs on sky130A (combined models) made while the tables and the cells' grid were
+changed.
+
+.. list-table:: Constants and the runs that set them
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Where
+     - Value
+     - Run
+   * - ``BODY_FORWARD`` in ``kitrap/tables.py``
+     - +0.45 V
+     - A kit inv_1 driving 0.5 fF from a 10 ps input ramp overshot its supply by 0.32 V at tt, 1.80 V
+       and by 0.38 V at ss, 125 C, 1.40 V, which puts the pfet's body that far above its reversed
+       source. With a reach of +0.5 V, table playback at ff, -40 C missed six points (id 1.9 and Cgd
+       6.8 times their bounds), and with +0.45 V none.
+   * - ``SCALE`` of the drain map in ``kitrap/tables.py``
+     - 0.15
+     - A pfet at ss, 100 C had Cgd of 14 aF at Vds = 0, 28 aF at 2 mV and 67 aF at 10 mV, a change on
+       the scale of kT/q that a uniform 50 mV grid cannot follow.
+   * - Tie rule in ``Surface._frame`` of ``kitrap/tables.py``
+     - nfet forward, pfet reversed
+     - At the first ties probed ngspice took the nfet as forward and the pfet as reversed (Cgd of 268
+       and 14 aF). The second review of the table changes found that no rule by polarity follows
+       ngspice at every tie.
+   * - Diode drop in the table assembly of ``kitrap/tables.py``
+     - kept on the grid
+     - The internal body bias of a forward-biased hvt pfet at ff, -40 C sat 58 mV inside the terminal
+       Vbs, behind the series resistance.
+   * - ``transition`` grid in ``cells/cells.toml``
+     - 0.4286 and 0.988 ns added
+     - Between 0.6507 and 1.5 ns the kit's inv_1 at ff missed by 6.2% between grid points in our former
+       unseen-point check. That comparison is now signoff's arcs check.

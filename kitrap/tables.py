@@ -97,11 +97,9 @@ class Axis:
         return f"{self.start!r} {self.stop + 0.25 * self.step!r} {self.step!r}"
 
 
-# Reach of the sweeps past the supply (V). A kit inv_1 driving 0.5 fF from a 10 ps input ramp
-# overshoots its supply by 0.32 V at tt, 1.80 V and by 0.38 V at ss, 125 C, 1.40 V in ngspice, which
-# puts the pfet's body that far above its reversed source. With a reach of 0.5 V, playback at ff and
-# -40 C missed six points (id 1.9 and Cgd 6.8 times their bounds), and at 0.45 V none, so the reach
-# stops there. A deck that goes further stops with the range error.
+# Reach of the sweeps past the supply (V). An output that overshoots its rail puts a pfet's body
+# above its reversed source, so the body axis runs forward. A deck that goes further stops with the
+# range error.
 GATE_REACH = 0.6
 DRAIN_REACH = 0.5
 BODY_FORWARD = 0.45
@@ -109,8 +107,7 @@ BODY_FORWARD = 0.45
 
 # The drain axis is uniform in u, with Vds = SCALE * (exp(u / SCALE) - 1), so a step of u is a step
 # of Vds near 0 and (1 + Vds / SCALE) times that further out. The charges of a weakly inverted device
-# move on the scale of kT/q near Vds = 0: a pfet at ss and 100 C has Cgd of 14 aF at Vds = 0, 28 aF
-# at 2 mV and 67 aF at 10 mV in ngspice, which a uniform 50 mV grid cannot follow.
+# move on the scale of kT/q near Vds = 0, which a uniform 50 mV grid cannot follow.
 SCALE = 0.15
 
 
@@ -340,9 +337,9 @@ class DeviceTable:
         arrays = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (vd, vg, vs, vb)))
         shape = arrays[0].shape
         d, g, s, b = (self.polarity * x.reshape(-1) for x in arrays)
-        # BSIM4's charges jump at Vds = 0. At an exact tie ngspice goes either way, by the rounding of
-        # its internal nodes, so no rule can follow it; we take an nfet as forward and a pfet as reversed
-        # in the n frame, as ngspice did at the first ties we probed (Cgd of 268 and 14 aF).
+        # BSIM4's charges jump at Vds = 0, and at an exact tie ngspice goes either way by the rounding
+        # of its internal nodes. No rule follows it there. We take an nfet as forward and a pfet as
+        # reversed in the n frame.
         reverse = d < s if self.polarity > 0 else d <= s
         high = np.where(reverse, s, d)
         low = np.where(reverse, d, s)
@@ -738,10 +735,10 @@ def assemble(instance: Instance, number: int, plots: dict, process, temp, vdd_ma
     internal = {name: grid_vector(f"{prefix}[{name}]") for name in ("vgs", "vds", "vbs")}
     _check_internal(internal, axes, where)
 
-    # The diodes leave the drain and enter the body; what stays is the channel and the substrate current.
-    # BSIM4 biases the diodes at the internal source and drain, behind the series resistance, which
-    # sat 58 mV inside the terminal Vbs of a forward-biased hvt pfet at ff and -40 C. So the grid keeps
-    # that drop, which is smooth, and the diodes are looked up at the terminal bias plus the drop.
+    # The diodes leave the drain and enter the body, and what stays is the channel and the substrate
+    # current. BSIM4 biases the diodes at the internal source and drain, behind the series resistance,
+    # so the grid keeps that drop, which is smooth, and the diodes are looked up at the terminal bias
+    # plus the drop.
     junction = _junction_currents(plots["body"], prefix, where)
     body_biases = body_axis.points[None, None, :]
     source_drop = internal["vbs"] - body_biases
