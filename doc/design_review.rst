@@ -370,9 +370,9 @@ fail and stay open.
      - Open at the review, fixed after it. The key now names the device (model, W, L, AD and AS) and
        the point's label, a key that matches more than one row fails, and a listed miss fails once its
        error leaves the "R times the bound" on its row by more than a tenth, or once it no longer
-       misses. The accuracy gates that the rules keep off the pending list are the kit median, unseen
-       points, constraints and timed paths; playback is not among them, and its one listed miss stands
-       with its measured error and cause.
+       misses. The accuracy gates that the rules keep off the pending list are signoff's kit median and
+       its arcs on and off the grid, and our constraints and timed paths. Playback is not among them,
+       and its one listed miss stands with its measured error and cause.
      - ``tests/test_playback.py``: a listed miss that grows or shrinks by more than a tenth, a key
        that matches two rows, and a listed key that no longer misses, each of which fails.
    * - Start-up file

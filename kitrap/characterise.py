@@ -153,21 +153,13 @@ def solve_deck(deck: Path, points: list[dict], tables, why: str = ""):
     """Our solver on one deck, one batch member a parameter set; every .meas must be found."""
     from .solver import simulate
     from .spice import flatten, parse_file
+    from .spice.measure import require_measures
 
     parsed = parse_file(deck)
     circuits = [flatten(parsed, params=point) for point in points]
     waves, results = simulate(circuits, tables, name=str(deck))
-    for point, result in zip(points, results):
-        missing = [name for name, value in result.items() if value is None]
-        if missing:
-            raise MeasureError(f"{deck}: measures {missing} not found at {point}{why}")
+    require_measures(deck, points, results, why)
     return waves, results, circuits
-
-
-def circuits_of(deck: Path, points: list[dict]):
-    from .spice import flatten, parse_file
-    parsed = parse_file(deck)
-    return [flatten(parsed, params=point) for point in points]
 
 
 # arcs

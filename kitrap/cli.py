@@ -28,7 +28,8 @@ def command_line(argv) -> str:
 def characterise(args, argv) -> int:
     from .flow import characterise as run
     started = time.time()
-    written = run(args.corners, engine=args.engine, build=args.build, generator=command_line(argv))
+    written = run(args.corners, engine=args.engine, build=args.build, generator=command_line(argv),
+                  log=sys.stdout)
     for path in written:
         print(f"wrote {path}")
     print(f"characterise: {time.time() - started:.0f} s")
@@ -36,17 +37,20 @@ def characterise(args, argv) -> int:
 
 
 def compare(args, argv) -> int:
-    from .checks.suite import accuracy
-    from .report import write_cells_report
-    unseen_rows, pin_rows = accuracy(args.corners)
-    path = write_cells_report(args.output, unseen_rows, pin_rows, command_line(argv), commit())
-    print(f"wrote {path}")
+    from .report import compare_corners, write_cells_report, write_csv
+    started = time.time()
+    entries = compare_corners(args.corners, args.build)
+    grid_points = write_csv(args.build / "reports" / "cells.csv", entries)
+    path = write_cells_report(args.output, entries, command_line(argv), commit(), grid_points)
+    for written in (path, grid_points):
+        print(f"wrote {written}")
+    print(f"compare: {time.time() - started:.0f} s")
     return 0
 
 
 def check(args, argv) -> int:
     from .checks.suite import run_all
-    return run_all(args.corners, args.traps, command_line(argv), commit())
+    return run_all(args.corners, args.traps, args.build)
 
 
 def main(argv=None) -> int:
@@ -57,10 +61,10 @@ def main(argv=None) -> int:
     job = commands.add_parser("characterise", help="characterise every corner of a corner file")
     job.add_argument("corners", type=Path)
     job.add_argument("--engine", choices=["kitrap", "ngspice"], default="kitrap")
-    job.add_argument("--build", type=Path, default=Path("build"), help="folder of everything written")
     job.set_defaults(run=characterise)
 
-    report = commands.add_parser("compare", help="our solver against ngspice, written to doc/reports/cells.md")
+    report = commands.add_parser("compare", help="our solver against ngspice at every grid point, a report "
+                                                 "that gates nothing")
     report.add_argument("corners", type=Path, nargs="?", default=Path("corners/ci.toml"))
     report.add_argument("--output", type=Path, default=Path("doc/reports/cells.md"))
     report.set_defaults(run=compare)
@@ -69,6 +73,10 @@ def main(argv=None) -> int:
     checks.add_argument("corners", type=Path, nargs="?", default=Path("corners/ci.toml"))
     checks.add_argument("--traps", type=Path, default=Path("tests/cases/trap_shift.toml"))
     checks.set_defaults(run=check)
+
+    for command in (job, report, checks):
+        command.add_argument("--build", type=Path, default=Path("build"),
+                             help="folder that characterise writes into and the other commands read")
 
     args = parser.parse_args(argv)
     try:

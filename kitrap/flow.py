@@ -8,10 +8,8 @@ from pathlib import Path
 from . import corners as corner_files
 from . import traps
 from .characterise import CellSpec, Grid, cell_deck, cell_text, characterise_cell, load_cells
-from .errors import CornerError
+from .errors import CornerError, KitrapError
 from .results import Library
-
-BUILD = Path("build")
 
 
 @dataclass
@@ -48,7 +46,7 @@ def device_names(spec: CellSpec) -> dict[str, str]:
     return {spelling.get(mos.name, mos.name): mos.model for mos in circuit.mos}
 
 
-def write_netlist(spec: CellSpec, corner, build: Path = BUILD, zero_traps: bool = False) -> Path:
+def write_netlist(spec: CellSpec, corner, build: Path, zero_traps: bool = False) -> Path:
     """The flat per-corner netlist, each trap a DC source in series with its device's gate."""
     from .spice import flatten, insert_gate_source, write_flat
 
@@ -61,13 +59,13 @@ def write_netlist(spec: CellSpec, corner, build: Path = BUILD, zero_traps: bool 
                             trap.lambda_nm)
         value = 0.0 if zero_traps else traps.gate_source_value(device.model, shift)
         circuit = insert_gate_source(circuit, device.name, value, f"vtrap_{device.name}")
-    path = build / corner.name / f"{spec.name}.sp"
+    path = netlist_path(corner.name, spec.name, build)
     path.parent.mkdir(parents=True, exist_ok=True)
     write_flat(circuit, path, spec.name, [port.lower() for port in spec.ports])
     return path
 
 
-def corner_tables(netlists: list[Path], corner, build: Path = BUILD):
+def corner_tables(netlists: list[Path], corner, build: Path):
     from .solver import instances_of
     from .spice import flatten, parse_file
     from .tables import build_tables
@@ -80,7 +78,8 @@ def corner_tables(netlists: list[Path], corner, build: Path = BUILD):
     return build_tables(instances_of(circuits), corner.process, corner.temp, cache=build / "tables")
 
 
-def run_job(job: Job, grid: Grid, engine: str = "kitrap", build: Path = BUILD, log=sys.stdout) -> Library:
+def run_job(job: Job, grid: Grid, engine: str, build: Path, log=None) -> Library:
+    log = log or sys.stdout
     netlists = {spec.name: write_netlist(spec, job.corner, build) for spec in job.cells}
     tables = corner_tables(list(netlists.values()), job.corner, build) if engine == "kitrap" else None
     folder = build / "decks" / job.corner.name
@@ -92,8 +91,22 @@ def run_job(job: Job, grid: Grid, engine: str = "kitrap", build: Path = BUILD, l
                    job.corner.temp, cells)
 
 
-def library_path(configuration: str, corner: str, build: Path = BUILD) -> Path:
+def library_path(configuration: str, corner: str, build: Path) -> Path:
     return build / "lib" / configuration / f"{corner}.lib"
+
+
+def netlist_path(corner: str, cell: str, build: Path) -> Path:
+    return build / corner / f"{cell}.sp"
+
+
+def check_characterised(corner_file: Path, jobs: list[Job], build: Path):
+    """Every library and flat netlist that `kitrap characterise` writes for these jobs must be there."""
+    expected = [library_path(job.configuration, job.corner.name, build) for job in jobs]
+    expected += [netlist_path(job.corner.name, spec.name, build) for job in jobs for spec in job.cells]
+    for path in expected:
+        if not path.is_file():
+            raise KitrapError(f"{build} holds no characterisation of {corner_file} (no {path}): "
+                              f"run kitrap characterise {corner_file} --build {build} first")
 
 
 PENDING = Path("signoff/pending")
@@ -115,11 +128,13 @@ def left_out(pending: Path = PENDING) -> set[tuple[str, str, str]]:
     return found
 
 
-def characterise(corner_file: Path, engine: str = "kitrap", build: Path = BUILD, generator: str = "",
-                 log=sys.stdout, pending: Path = PENDING) -> list[Path]:
+def characterise(corner_file: Path, build: Path, engine: str = "kitrap", generator: str = "",
+                 log=None, pending: Path = PENDING) -> list[Path]:
     """Every job runs before any view is written, so a failure leaves no partial library."""
     from .liberty import write_library
     from .verilog import write_verilog
+
+    log = log or sys.stdout
 
     grid, jobs = plan(corner_file)
     omitted = left_out(pending)

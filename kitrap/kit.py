@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from kitrap.errors import KitError
+from kitrap.spice.values import EXPRESSION, LITERAL, Context, number
 
 EPSILON_0 = 8.8541878128e-12     # F/m
 PREFIX = "sky130_fd_pr__"
@@ -245,38 +246,15 @@ _FUNCTIONS = {
     "int": lambda value: float(math.trunc(value)), "floor": math.floor, "ceil": math.ceil,
 }
 
-_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6,
-          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-
 _TOKEN = re.compile(r"""
     \s*(?:
-      (?P<number>(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(?P<suffix>[A-Za-z]*)
+      (?P<number>(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?[A-Za-z]*)
     | (?P<name>[A-Za-z_][\w.]*)
     | (?P<operator>\*\*|[-+*/^(),])
     )""", re.VERBOSE)
 
 
-def number(text: str) -> float:
-    """A SPICE number with an optional scale suffix (1.5u, 11.6E-09, 2meg)."""
-    match = _TOKEN.fullmatch(text.strip())
-    if not match or match.group("number") is None:
-        raise ValueError(f"not a number: {text!r}")
-    return _number_value(match.group("number"), match.group("suffix"))
-
-
-def _number_value(digits: str, suffix: str) -> float:
-    value = float(digits)
-    suffix = suffix.lower()
-    if suffix.startswith("meg"):
-        return value * 1e6
-    if suffix.startswith("mil"):
-        return value * 25.4e-6
-    if suffix and suffix[0] in _SCALE:
-        return value * _SCALE[suffix[0]]
-    return value
-
-
-def _tokens(text: str):
+def _tokens(text: str, context: Context):
     text = text.replace("{", "(").replace("}", ")").replace("'", " ").replace('"', " ")
     position = 0
     tokens = []
@@ -287,7 +265,7 @@ def _tokens(text: str):
         if not match or match.end() == position:
             raise ValueError(f"cannot read {text[position:].strip()!r}")
         if match.group("number") is not None:
-            tokens.append(("number", _number_value(match.group("number"), match.group("suffix"))))
+            tokens.append(("number", number(match.group("number"), context)))
         elif match.group("name") is not None:
             tokens.append(("name", match.group("name").lower()))
         else:
@@ -321,8 +299,8 @@ def _combine(operator, left, right):
 
 
 class _Parser:
-    def __init__(self, text, lookup):
-        self.tokens = _tokens(text)
+    def __init__(self, text, lookup, context):
+        self.tokens = _tokens(text, context)
         self.position = 0
         self.lookup = lookup
 
@@ -404,9 +382,12 @@ class _Parser:
         return float(_FUNCTIONS[name](*arguments))
 
 
-def evaluate(text: str, lookup) -> float:
-    """Plain arithmetic on numbers, names (through lookup) and a few functions."""
-    return _Parser(text, lookup).parse()
+def evaluate(text: str, lookup, context: Context) -> float:
+    """Plain arithmetic on numbers, names (through lookup) and a few functions. The context is that of
+    bare text; a value that opens with a brace or a quote is a numparam expression."""
+    if text.strip()[:1] in ("{", "'", '"'):
+        context = EXPRESSION
+    return _Parser(text, lookup, context).parse()
 
 
 class _Scope:
@@ -433,7 +414,7 @@ class _Scope:
 
         self.active.append(name)
         try:
-            result = evaluate(expression, self.value)
+            result = evaluate(expression, self.value, EXPRESSION)
         except (ValueError, ZeroDivisionError, OverflowError, TypeError) as error:
             raise KitError(f"{origin}: cannot evaluate parameter {name} = {expression!r} ({error})") from None
         finally:
@@ -457,7 +438,13 @@ def _pick_model(subcircuit: Subcircuit, scope: _Scope, w, l) -> Model:
 
     def bound(model, name, default):
         expression = model.params.get(name)
-        return default if expression is None else evaluate(expression, scope.value)
+        if expression is None:
+            return default
+        try:
+            return evaluate(expression, scope.value, LITERAL)
+        except (ValueError, ZeroDivisionError, OverflowError, TypeError) as error:
+            raise KitError(f"{model.source}:{model.line} ({model.name}): cannot evaluate {name} = "
+                           f"{expression!r} ({error})") from None
 
     width = None if w is None else w * 1e-6
     length = None if l is None else l * 1e-6
@@ -494,7 +481,7 @@ def _model_card(path: Path, process: str, device: str, w, l) -> tuple:
     for parameter, expression in model.params.items():
         where = f"{model.source}:{model.line} ({model.name}, process {process})"
         try:
-            value = evaluate(expression, scope.value)
+            value = evaluate(expression, scope.value, LITERAL)
         except (ValueError, ZeroDivisionError, OverflowError, TypeError) as error:
             raise KitError(f"{where}: cannot evaluate {parameter} = {expression!r} ({error})") from None
         if value is STATISTICAL:

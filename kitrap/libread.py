@@ -1,7 +1,6 @@
 """A small Liberty reader for the files kitrap writes: groups, attributes and lookup tables."""
 
 import re
-from bisect import bisect_right
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -96,45 +95,3 @@ class _Parser:
                 raise KitrapError(f"Liberty {self.path}: cannot read {name!r} at token {self.at}")
         self.take("}")
         return group
-
-
-@dataclass
-class LookupTable:
-    index_1: list[float]
-    index_2: list[float]
-    values: list[list[float]]
-
-    def at(self, x: float, y: float) -> float:
-        """Bilinear interpolation, as OpenSTA does between the points of a table."""
-        i = _interval(self.index_1, x)
-        j = _interval(self.index_2, y)
-        x0, x1 = self.index_1[i], self.index_1[i + 1]
-        y0, y1 = self.index_2[j], self.index_2[j + 1]
-        u = (x - x0) / (x1 - x0)
-        v = (y - y0) / (y1 - y0)
-        v00, v01 = self.values[i][j], self.values[i][j + 1]
-        v10, v11 = self.values[i + 1][j], self.values[i + 1][j + 1]
-        return (1 - u) * (1 - v) * v00 + (1 - u) * v * v01 + u * (1 - v) * v10 + u * v * v11
-
-
-def _interval(index: list[float], value: float) -> int:
-    if not index[0] <= value <= index[-1]:
-        raise KitrapError(f"{value} lies outside the table's index {index[0]} to {index[-1]}")
-    return min(max(bisect_right(index, value) - 1, 0), len(index) - 2)
-
-
-def table(group: Group) -> LookupTable:
-    try:
-        index_1 = [float(v) for v in _numbers(group.attributes["index_1"])]
-        index_2 = [float(v) for v in _numbers(group.attributes["index_2"])]
-        rows = [[float(v) for v in row.split(",")] for row in group.attributes["values"]]
-    except (KeyError, ValueError) as error:
-        raise KitrapError(f"table {group.kind}: {error}") from None
-    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
-        raise KitrapError(f"table {group.kind}: values do not match its indices")
-    return LookupTable(index_1, index_2, rows)
-
-
-def _numbers(argument):
-    text = ",".join(argument) if isinstance(argument, list) else argument
-    return [part for part in text.split(",") if part.strip()]

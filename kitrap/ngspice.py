@@ -109,11 +109,12 @@ def split_runs(output: str, count: int, first_index: int, name: str) -> list[str
 
 
 def run_points(deck_path: Path, points: list[dict], may_fail=(), workers: int | None = None,
-               folder: Path = Path("build/ngspice")) -> list[dict]:
+               folder: Path | None = None) -> list[dict]:
     """Run one deck at many .param sets; returns each run's .meas values (None only where allowed)."""
     from .spice.measure import parse_output
 
     deck_path = Path(deck_path)
+    folder = deck_path.parent / "ngspice" if folder is None else Path(folder)
     if not deck_path.is_file():
         raise NgspiceError(f"deck {deck_path} not found")
     deck_text = deck_path.read_text()
@@ -128,7 +129,7 @@ def run_points(deck_path: Path, points: list[dict], may_fail=(), workers: int | 
         worker, (start, chunk) = job
         text = with_control(_absolute_includes(deck_text, deck_path.parent), chunk, start)
         try:
-            output = run_script(text, Path(folder) / f"worker-{os.getpid()}-{worker}", deck_path.stem)
+            output = run_script(text, folder / f"worker-{os.getpid()}-{worker}", deck_path.stem)
         except NgspiceError as error:
             raise NgspiceError(f"{deck_path}: {error}") from None
         return start, split_runs(output, len(chunk), start, str(deck_path))

@@ -1,34 +1,255 @@
-"""Short Markdown reports of our solver against ngspice."""
+"""Our solver against ngspice at every grid point, on the flat netlists that characterise wrote."""
 
+import csv
+import math
+import sys
+from dataclasses import dataclass
 from pathlib import Path
 
+from .errors import KitrapError
 
-def write_cells_report(path: Path, unseen_rows, pin_rows, command: str, commit: str) -> Path:
-    lines = ["# Leaf cells: our solver against ngspice", "",
-             f"Made by `{command}` at commit {commit}. Each delay and transition row is the written Liberty "
-             "(our solver, interpolated as OpenSTA does) against a direct ngspice run of the same deck at "
-             "the slowest side state. The bound is 5% or 2 ps, whichever is larger. Pin capacitance and "
-             "leakage are held to 5%.", ""]
+RELATIVE = 0.05
+ABSOLUTE_NS = 0.002
+TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER = ("rise_power", "fall_power")
+CAPACITANCE = ("rise_capacitance", "fall_capacitance")
+ENGINES = ("kitrap", "ngspice")
 
-    misses = [row for row in unseen_rows if not row.passed] + [row for row in pin_rows if not row.passed]
-    lines += [f"Rows: {len(unseen_rows) + len(pin_rows)}, misses: {len(misses)}.", ""]
 
-    lines += ["## Delay and transition", "",
-              "| corner | cell | pin | table | slew ns | load pF | ours ns | ngspice ns | error | bound |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
-    for row in unseen_rows:
-        verdict = "" if row.passed else " miss"
-        lines.append(f"| {row.corner} | {row.cell} | {row.pin} | {row.table} | {row.transition:.4g} | "
-                     f"{row.load:.4g} | {row.ours:.5f} | {row.reference:.5f} | {row.percent:+.2f}%{verdict} | "
-                     f"{row.limit * 1e3:.2f} ps |")
+@dataclass(frozen=True)
+class Entry:
+    corner: str
+    cell: str
+    pin: str                     # related pin of a table, the input of a capacitance, the state of a leakage
+    figure: str                  # table name, rise_capacitance, fall_capacitance or leakage
+    slew: float | None           # ns
+    load: float | None           # pF
+    ours: float
+    reference: float             # ngspice
+    unit: str
 
-    lines += ["", "## Pin capacitance and leakage", "",
-              "| corner | cell | figure | unit | ours | ngspice | error |", "|---|---|---|---|---|---|---|"]
-    for row in pin_rows:
-        verdict = "" if row.passed else " miss"
-        lines.append(f"| {row.corner} | {row.cell} | {row.figure} | {row.unit} | {row.ours:.5g} | "
-                     f"{row.reference:.5g} | {100 * row.error:+.2f}%{verdict} |")
+    @property
+    def difference(self) -> float:
+        return self.ours - self.reference
+
+    @property
+    def percent(self) -> float:
+        return _ratio(100.0 * self.difference, self.reference)
+
+    @property
+    def bound(self) -> float | None:
+        """5% or 2 ps for delay and transition, 5% for capacitance and leakage, none for energy."""
+        if self.figure in TIMING:
+            return max(RELATIVE * abs(self.reference), ABSOLUTE_NS)
+        if self.figure in POWER:
+            return None
+        return RELATIVE * abs(self.reference)
+
+    @property
+    def share(self) -> float | None:
+        bound = self.bound
+        return None if bound is None else _ratio(abs(self.difference), bound)
+
+
+def _ratio(numerator: float, denominator: float) -> float:
+    if denominator == 0:
+        return 0.0 if numerator == 0 else math.copysign(math.inf, numerator)
+    return numerator / abs(denominator)
+
+
+def worst(entries: list[Entry]) -> Entry:
+    """The largest share of its bound, or for energies, which have none, the largest difference."""
+    if not entries:
+        raise KitrapError("compare: no entry to pick the worst from")
+    return max(entries, key=lambda entry: entry.share if entry.share is not None else abs(entry.difference))
+
+
+# comparison of two characterised cells
+def compare_cells(corner: str, ours, reference) -> list[Entry]:
+    """Every table entry, pin capacitance and leakage state of our Cell against ngspice's."""
+    if ours.name != reference.name:
+        raise KitrapError(f"compare at {corner}: cell {ours.name} against ngspice's {reference.name}")
+    where = f"{ours.name} at {corner}"
+    entries = []
+
+    pins = _matched({pin.name: pin for pin in ours.pins}, {pin.name: pin for pin in reference.pins},
+                    f"{where}: pins")
+    for name, (mine, theirs) in pins.items():
+        if mine.direction != theirs.direction:
+            raise KitrapError(f"{where}: pin {name} is an {mine.direction} in ours and an {theirs.direction} "
+                              f"in ngspice's")
+        if mine.direction == "input":
+            for figure in CAPACITANCE:
+                values = [getattr(mine, figure), getattr(theirs, figure)]
+                for engine, value in zip(ENGINES, values):
+                    if value is None:
+                        raise KitrapError(f"{where}: pin {name} has no {figure} from {engine}")
+                entries.append(Entry(corner, ours.name, name, figure, None, None, *values, "pF"))
+
+        arcs = _matched(_arcs(mine, where), _arcs(theirs, where), f"{where}: arcs of pin {name}")
+        for key, (my_arc, their_arc) in arcs.items():
+            for figure in TIMING + POWER:
+                unit = "pJ" if figure in POWER else "ns"
+                entries += _table_entries(corner, ours.name, key[0], figure, getattr(my_arc, figure),
+                                          getattr(their_arc, figure), unit, f"{where}: {figure} from {key[0]}")
+
+    states = _matched({item.when: item for item in ours.leakage}, {item.when: item for item in reference.leakage},
+                      f"{where}: leakage states")
+    if not states:
+        raise KitrapError(f"{where}: no leakage state to compare")
+    for state, (mine, theirs) in states.items():
+        entries.append(Entry(corner, ours.name, state, "leakage", None, None, mine.value, theirs.value, "nW"))
+    return entries
+
+
+def _matched(ours: dict, reference: dict, what: str) -> dict:
+    if ours.keys() != reference.keys():
+        raise KitrapError(f"{what} differ: ours {sorted(map(str, ours))}, ngspice's {sorted(map(str, reference))}")
+    return {key: (ours[key], reference[key]) for key in reference}
+
+
+def _arcs(pin, where: str) -> dict:
+    found = {}
+    for arc in pin.arcs:
+        key = (arc.related_pin, arc.timing_type, arc.when)
+        if key in found:
+            raise KitrapError(f"{where}: two arcs of pin {pin.name} from {arc.related_pin} ({arc.timing_type})")
+        found[key] = arc
+    return found
+
+
+def _table_entries(corner, cell, pin, figure, ours, reference, unit, where) -> list[Entry]:
+    for engine, table in zip(ENGINES, (ours, reference)):
+        if table is None:
+            raise KitrapError(f"{where}: no table from {engine}")
+        if len(table.values) != len(table.index_1) or any(len(row) != len(table.index_2) for row in table.values):
+            raise KitrapError(f"{where}: the table from {engine} does not match its own indices")
+    if ours.index_1 != reference.index_1 or ours.index_2 != reference.index_2:
+        raise KitrapError(f"{where}: ours is {len(ours.index_1)} by {len(ours.index_2)} on "
+                          f"{ours.index_1} by {ours.index_2}, ngspice's {len(reference.index_1)} by "
+                          f"{len(reference.index_2)} on {reference.index_1} by {reference.index_2}")
+    return [Entry(corner, cell, pin, figure, slew, load, ours.values[row][column],
+                  reference.values[row][column], unit)
+            for row, slew in enumerate(reference.index_1) for column, load in enumerate(reference.index_2)]
+
+
+# both engines on the written netlists
+def compare_corners(corner_file: Path, build: Path, cell_file: Path = Path("cells/cells.toml"),
+                    log=None) -> list[Entry]:
+    from .characterise import characterise_cell
+    from .flow import check_characterised, corner_tables, netlist_path, plan
+
+    grid, jobs = plan(corner_file, cell_file)
+    check_characterised(corner_file, jobs, build)
+    entries, done = [], set()
+    for job in jobs:
+        specs = [spec for spec in job.cells if (job.corner.name, spec.name) not in done]
+        if not specs:
+            continue
+        netlists = {spec.name: netlist_path(job.corner.name, spec.name, build) for spec in specs}
+        tables = corner_tables(list(netlists.values()), job.corner, build)
+        for spec in specs:
+            print(f"  {job.corner.name} {spec.name}", file=log or sys.stdout, flush=True)
+            cells = [characterise_cell(spec, job.corner, netlists[spec.name], grid, engine,
+                                       tables if engine == "kitrap" else None,
+                                       build / "compare" / engine / job.corner.name)
+                     for engine in ENGINES]
+            entries += compare_cells(job.corner.name, *cells)
+            done.add((job.corner.name, spec.name))
+    if not entries:
+        raise KitrapError(f"{corner_file}: no cell to compare")
+    return entries
+
+
+# outputs
+FIELDS = ["corner", "cell", "pin", "figure", "slew_ns", "load_pf", "unit", "ours", "ngspice", "difference",
+          "percent", "bound", "share"]
+
+
+def write_csv(path: Path, entries: list[Entry]) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    with path.open("w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(FIELDS)
+        for entry in entries:
+            writer.writerow([entry.corner, entry.cell, entry.pin, entry.figure, _blank(entry.slew),
+                             _blank(entry.load), entry.unit, repr(entry.ours), repr(entry.reference),
+                             repr(entry.difference), f"{entry.percent:.4f}", _blank(entry.bound),
+                             "" if entry.share is None else f"{entry.share:.4f}"])
+    return path
+
+
+def _blank(value) -> str:
+    return "" if value is None else repr(value)
+
+
+def _groups(entries: list[Entry], key) -> dict:
+    grouped: dict = {}
+    for entry in entries:
+        grouped.setdefault(key(entry), []).append(entry)
+    return grouped
+
+
+def _timing_row(entry: Entry) -> str:
+    return (f"{entry.slew:.4g} | {entry.load:.4g} | {entry.ours:.5f} | {entry.reference:.5f} | "
+            f"{entry.percent:+.2f}% | {entry.difference * 1e3:+.3f} | {entry.share:.2f} |")
+
+
+def report_text(entries: list[Entry], command: str, commit: str, csv_path: Path) -> str:
+    timing = [entry for entry in entries if entry.figure in TIMING]
+    power = [entry for entry in entries if entry.figure in POWER]
+    single = [entry for entry in entries if entry.slew is None]
+    if not timing:
+        raise KitrapError("compare: no delay or transition entry to report")
+
+    lines = ["# Leaf cells: our solver against ngspice at every grid point", "",
+             f"Made by `{command}` at commit {commit}.", "",
+             "## Worst per cell", "",
+             f"Both engines ran the same decks on the flat netlists that `kitrap characterise` wrote, at "
+             f"every grid point of every table. The error is ours less ngspice's, and its share is of the "
+             f"larger of {100 * RELATIVE:g}% and {ABSOLUTE_NS * 1e3:g} ps. This report gates nothing, and "
+             f"every entry stands in `{csv_path}`.", "",
+             "| cell | corner | pin | table | slew ns | load pF | ours ns | ngspice ns | error | error ps | share |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for cell, group in _groups(timing, lambda entry: entry.cell).items():
+        entry = worst(group)
+        lines.append(f"| {cell} | {entry.corner} | {entry.pin} | {entry.figure} | " + _timing_row(entry))
+
+    lines += ["", "## Delay and transition tables", "",
+              "One row for each table gives the number of entries compared and its worst entry.", "",
+              "| corner | cell | pin | table | entries | slew ns | load pF | ours ns | ngspice ns | error | "
+              "error ps | share |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for (corner, cell, pin, figure), group in _groups(
+            timing, lambda entry: (entry.corner, entry.cell, entry.pin, entry.figure)).items():
+        lines.append(f"| {corner} | {cell} | {pin} | {figure} | {len(group)} | " + _timing_row(worst(group)))
+
+    if power:
+        lines += ["", "## Internal energy tables", "",
+                  "These have no bound, so the worst entry is the one with the largest difference.", "",
+                  "| corner | cell | pin | table | entries | slew ns | load pF | ours pJ | ngspice pJ | error | "
+                  "error fJ |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for (corner, cell, pin, figure), group in _groups(
+                power, lambda entry: (entry.corner, entry.cell, entry.pin, entry.figure)).items():
+            entry = worst(group)
+            lines.append(f"| {corner} | {cell} | {pin} | {figure} | {len(group)} | {entry.slew:.4g} | "
+                         f"{entry.load:.4g} | {entry.ours:.5f} | {entry.reference:.5f} | {entry.percent:+.2f}% | "
+                         f"{entry.difference * 1e3:+.3f} |")
+
+    lines += ["", "## Pin capacitance and leakage", "",
+              f"The share is of {100 * RELATIVE:g}% of ngspice's value.", "",
+              "| corner | cell | figure | unit | ours | ngspice | error | share |",
+              "|---|---|---|---|---|---|---|---|"]
+    for entry in single:
+        figure = f"leakage {entry.pin}" if entry.figure == "leakage" else f"{entry.pin} {entry.figure}"
+        lines.append(f"| {entry.corner} | {entry.cell} | {figure} | {entry.unit} | {entry.ours:.5g} | "
+                     f"{entry.reference:.5g} | {entry.percent:+.2f}% | {entry.share:.2f} |")
+    return "\n".join(lines) + "\n"
+
+
+def write_cells_report(path: Path, entries: list[Entry], command: str, commit: str, csv_path: Path) -> Path:
+    text = report_text(entries, command, commit, csv_path)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
     return path

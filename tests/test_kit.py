@@ -6,8 +6,11 @@ import pytest
 
 from kitrap import kit
 from kitrap.errors import KitError
+from kitrap.ngspice import run_script
+from kitrap.spice.values import EXPRESSION, LITERAL
 
 CASES = Path(__file__).parent / "cases" / "kit"
+MIL_CASES = Path(__file__).parent / "cases" / "kit_mil"
 PDK = Path(os.environ["PDK_ROOT"])
 
 
@@ -66,22 +69,37 @@ def test_missing_include_is_named():
 # Expressions
 
 def test_numbers_with_scale_suffixes():
-    assert kit.number("4.4n") == pytest.approx(4.4e-9)
-    assert kit.number("2meg") == pytest.approx(2e6)
-    assert kit.number("11.60E-09") == pytest.approx(1.16e-8)
-    assert kit.number("1.0u") == pytest.approx(1e-6)
+    nothing = {}.__getitem__
+    assert kit.evaluate("4.4n", nothing, LITERAL) == pytest.approx(4.4e-9)
+    assert kit.evaluate("2meg", nothing, LITERAL) == pytest.approx(2e6)
+    assert kit.evaluate("11.60E-09", nothing, EXPRESSION) == pytest.approx(1.16e-8)
+    assert kit.evaluate("1.0u", nothing, EXPRESSION) == pytest.approx(1e-6)
+
+
+def test_mil_follows_context():
+    nothing = {}.__getitem__
+    assert kit.evaluate("1mil", nothing, LITERAL) == pytest.approx(25.4e-6)
+    assert kit.evaluate("1mil", nothing, EXPRESSION) == pytest.approx(1e-3)
+    assert kit.evaluate("{1mil}", nothing, LITERAL) == pytest.approx(1e-3)
+    assert kit.evaluate("'2*1mil'", nothing, LITERAL) == pytest.approx(2e-3)
+
+
+@pytest.mark.parametrize("text", ["1.2.3", "1mi l", "{2*1.2.3}"])
+def test_garbled_number_fails(text):
+    with pytest.raises(ValueError, match="expected"):
+        kit.evaluate(text, {}.__getitem__, LITERAL)
 
 
 def test_expression_arithmetic():
     names = {"a": 2.0, "b": 3.0}
-    assert kit.evaluate("{a*(b+1)/4 - 2**3}", names.__getitem__) == pytest.approx(-6.0)
-    assert kit.evaluate("'sqrt(a*8)' + -b", names.__getitem__) == pytest.approx(1.0)
+    assert kit.evaluate("{a*(b+1)/4 - 2**3}", names.__getitem__, EXPRESSION) == pytest.approx(-6.0)
+    assert kit.evaluate("'sqrt(a*8)' + -b", names.__getitem__, EXPRESSION) == pytest.approx(1.0)
 
 
 def test_statistical_draw_vanishes_only_when_weighted_by_zero():
-    zero = kit.evaluate("{1.0} + 0*agauss(0,1,1)", lambda name: 0.0)
+    zero = kit.evaluate("{1.0} + 0*agauss(0,1,1)", lambda name: 0.0, EXPRESSION)
     assert zero == 1.0
-    assert kit.evaluate("1.0 + 2*gauss(0,1,1)", lambda name: 0.0) is kit.STATISTICAL
+    assert kit.evaluate("1.0 + 2*gauss(0,1,1)", lambda name: 0.0, EXPRESSION) is kit.STATISTICAL
 
 
 def test_assignments_split():
@@ -148,6 +166,40 @@ def test_cox_of_small_library():
     # 3.9 * 8.8541878128e-12 F/m / 4.0e-9 m = 8.6328e-3 F/m^2
     assert kit.cox("nfet_01v8", "tt", pdk_root=CASES) == pytest.approx(8.6328e-15, rel=1e-4)
     assert kit.toxe_nm("nfet_01v8", "ss", pdk_root=CASES) == pytest.approx(4.4)
+
+
+# The suffix mil in model files
+
+# device, its card's rsh; 1000mil is 0.0254 as a literal and 1 in numparam
+MIL_CARDS = [
+    ("bare", 0.0254),            # bare card value
+    ("braced", 1.0),
+    ("quoted", 1.0),
+    ("section", 1.0),            # .param of the library section
+    ("name", 1.0),               # bare name of that .param
+    ("default", 1.0),            # .subckt default
+    ("local", 1.0),              # .param inside the subcircuit
+]
+
+
+@pytest.mark.parametrize("device, rsh", MIL_CARDS)
+def test_mil_in_model_files(device, rsh):
+    assert kit.model_card(f"res_{device}", "tt", pdk_root=MIL_CASES)["rsh"] == pytest.approx(rsh, rel=1e-12)
+
+
+@pytest.mark.ngspice
+def test_mil_in_model_files_against_ngspice(tmp_path):
+    lines = ["model file values", f'.lib "{kit.models_path(MIL_CASES)}" tt', "vp p 0 1"]
+    lines += [f"x{device} p 0 sky130_fd_pr__res_{device}" for device, _ in MIL_CARDS]
+    lines += [".control", "op"]
+    for device, _ in MIL_CARDS:
+        lines += [f"let value = @r.x{device}.r1[resistance]", f'echo "@@value {device} $&value"']
+    output = run_script("\n".join(lines + [".endc", ".end"]) + "\n", tmp_path, "kit_mil")
+    found = {device: float(value) for device, value in re.findall(r"^@@value (\S+) (\S+)$", output, re.MULTILINE)}
+    assert sorted(found) == sorted(device for device, _ in MIL_CARDS)
+    for device, _ in MIL_CARDS:
+        ours = kit.model_card(f"res_{device}", "tt", pdk_root=MIL_CASES)["rsh"]
+        assert found[device] == pytest.approx(ours, rel=1e-6), device
 
 
 # The installed kit

@@ -1,3 +1,4 @@
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -5,14 +6,17 @@ import numpy as np
 import pytest
 
 from kitrap.errors import MeasureError, NetlistError
+from kitrap.ngspice import run_script
 from kitrap.spice import (Mos, Source, Tran, Two, flatten, format_results, insert_gate_source, instance_names,
                           measure, parse, parse_file, parse_output, write_flat)
 from kitrap.spice.sources import Dc, Pulse, Pwl
-from kitrap.spice.values import constant, number
+from kitrap.spice.values import EXPRESSION, LITERAL, ExpressionError, constant, number
 from kitrap.spice.writer import written_name
 
 CASES = Path(__file__).parent / "cases" / "spice"
 HIER = CASES / "hier.sp"
+MIL_OP = CASES / "mil_op.sp"
+MIL_TRAN = CASES / "mil_tran.sp"
 
 
 # Parsing
@@ -58,18 +62,168 @@ def test_source_forms():
     assert circuit.tran == Tran(1e-12, 1e-8)
 
 
+# Numbers and their contexts
+
+@pytest.mark.parametrize("context", [LITERAL, EXPRESSION])
 @pytest.mark.parametrize("text, value", [
-    ("1.5ns", 1.5e-9), ("10meg", 1e7), ("650000u", 0.65), ("3n", 3e-9), ("2f", 2e-15), ("1e3", 1000.0),
+    ("1.5ns", 1.5e-9), ("10meg", 1e7), ("10MEGA", 1e7), ("650000u", 0.65), ("3n", 3e-9), ("2f", 2e-15),
+    ("1e3", 1000.0), ("1mi", 1e-3), ("2ms", 2e-3), ("5ohm", 5.0),
 ])
-def test_numbers(text, value):
-    assert number(text) == value
+def test_numbers_alike_in_both_contexts(text, value, context):
+    assert number(text, context) == value
+
+
+@pytest.mark.parametrize("text, literal, expression", [
+    ("1mil", 25.4e-6, 1e-3), ("1MIL", 25.4e-6, 1e-3), ("1milli", 25.4e-6, 1e-3), ("1e-3mil", 25.4e-9, 1e-6),
+])
+def test_mil_follows_context(text, literal, expression):
+    assert number(text, LITERAL) == pytest.approx(literal, rel=1e-12)
+    assert number(text, EXPRESSION) == pytest.approx(expression, rel=1e-12)
+
+
+@pytest.mark.parametrize("context", [LITERAL, EXPRESSION])
+@pytest.mark.parametrize("text", ["1.2.3", "1mi l", "", "mil", "--1", "1,5"])
+def test_garbled_number_fails(text, context):
+    with pytest.raises(ValueError, match="not a number"):
+        number(text, context)
+
+
+def test_number_needs_a_context():
+    with pytest.raises(TypeError, match="context must be LITERAL or EXPRESSION"):
+        number("1mil", "literal")
+
+
+def test_braces_and_quotes_make_an_expression():
+    assert constant("1000mil", LITERAL) == pytest.approx(0.0254)
+    assert constant("{1000mil}", LITERAL) == pytest.approx(1.0)
+    assert constant("'1000mil'", LITERAL) == pytest.approx(1.0)
+    assert constant("1000mil", EXPRESSION) == pytest.approx(1.0)
+    with pytest.raises(ExpressionError, match="unexpected '.3'"):
+        constant("{1.2.3}", LITERAL)
 
 
 @pytest.mark.parametrize("text, value", [
     ("2*3+4", 10.0), ("2**3**2", 64.0), ("-2**2", -4.0), ("max(1, 2, 3)/2", 1.5), ("{1.8/2}", 0.9),
 ])
 def test_expressions(text, value):
-    assert constant(text) == pytest.approx(value)
+    assert constant(text, EXPRESSION) == pytest.approx(value)
+
+
+# element of the flat circuit, ngspice vector, value; 1000mil is 0.0254 as a literal and 1 in numparam
+MIL_OP_VALUES = [
+    ("r1", "@r1[resistance]", 0.0254),              # bare R value
+    ("r2", "@r2[resistance]", 1.0),                 # braces
+    ("r3", "@r3[resistance]", 1.0),                 # quotes
+    ("r4", "@r4[resistance]", 1.0),                 # bare .param
+    ("x1.r1", "@r.x1.r1[resistance]", 1.0),         # .subckt default
+    ("x2.r1", "@r.x2.r1[resistance]", 2.0),         # X instance parameter
+    ("c1", "@c1[capacitance]", 0.0254),
+    ("c2", "@c2[capacitance]", 1.0),
+    ("vd", "v(d)", 0.0254),                         # bare source value
+    ("ve", "v(e)", 0.0254),                         # DC value
+    ("vf", "v(f)", 0.0254),                         # PWL argument
+    ("vg", "v(g)", 0.0254),                         # PULSE argument
+    ("vh", "v(h)", 1.0),
+]
+
+
+def operating_value(circuit, name):
+    for element in circuit.resistors + circuit.capacitors:
+        if element.name == name:
+            return element.value
+    source = next(source for source in circuit.vsources if source.name == name)
+    return float(source.wave.value(np.zeros(1))[0])
+
+
+def ngspice_values(deck: Path, analysis: str, vectors: dict, folder: Path):
+    """ngspice's printed text and the value of each vector after the analysis, with the kit's start-up file."""
+    lines = [".control", analysis]
+    for key, vector in vectors.items():
+        lines += [f"let value = {vector}", f'echo "@@value {key} $&value"']
+    text = deck.read_text()
+    assert text.endswith("\n.end\n")
+    output = run_script(text[:-len(".end\n")] + "\n".join(lines + [".endc", ".end"]) + "\n", folder, deck.stem)
+    found = {key: float(value) for key, value in re.findall(r"^@@value (\S+) (\S+)$", output, re.MULTILINE)}
+    assert sorted(found) == sorted(vectors)
+    return output, found
+
+
+@pytest.fixture(scope="module")
+def mil_op_reference(tmp_path_factory):
+    vectors = {name: vector for name, vector, _ in MIL_OP_VALUES}
+    return ngspice_values(MIL_OP, "op", vectors, tmp_path_factory.mktemp("mil_op"))
+
+
+@pytest.mark.parametrize("name, vector, value", MIL_OP_VALUES)
+def test_mil_on_an_operating_point(name, vector, value):
+    assert operating_value(flatten(parse_file(MIL_OP)), name) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("name, vector, value", MIL_OP_VALUES)
+def test_mil_on_an_operating_point_against_ngspice(mil_op_reference, name, vector, value):
+    _, found = mil_op_reference
+    assert found[name] == pytest.approx(operating_value(flatten(parse_file(MIL_OP)), name), rel=1e-6)
+
+
+@pytest.mark.ngspice
+def test_braced_temperature_against_ngspice(mil_op_reference):
+    output, _ = mil_op_reference
+    assert "Doing analysis at TEMP = 10.000000" in output
+    assert flatten(parse_file(MIL_OP)).temp == pytest.approx(10.0)
+
+
+@pytest.mark.ngspice
+def test_temperature_with_a_suffix_is_refused_as_ngspice_ignores_it(tmp_path):
+    deck = tmp_path / "bare_temp.sp"
+    deck.write_text(MIL_OP.read_text().replace(".temp {10000mil}", ".temp 10000mil"))
+    output, _ = ngspice_values(deck, "op", {}, tmp_path / "run")
+    assert "Could not set temperature to 10000mil" in output
+    assert "Doing analysis at TEMP = 27.000000" in output
+    with pytest.raises(NetlistError, match=r"line 4: .temp 10000mil: ngspice reads only a plain number"):
+        parse_file(deck)
+
+
+@pytest.mark.parametrize("line, value", [(".temp -40", -40.0), (".temp 1e2", 100.0), (".temp '10000mil'", 10.0)])
+def test_temperature_forms(line, value):
+    assert flatten(parse(f"temperature\nr1 a 0 1k\n{line}\n.end\n", "temp.sp")).temp == pytest.approx(value)
+
+
+@pytest.mark.parametrize("line", [".temp 25c", ".temp 20+5", ".temp 0.1k"])
+def test_temperature_that_ngspice_cannot_read_fails(line):
+    with pytest.raises(NetlistError, match="ngspice reads only a plain number"):
+        parse(f"temperature\nr1 a 0 1k\n{line}\n.end\n", "temp.sp")
+
+
+def test_mil_in_transient_lines():
+    circuit = flatten(parse_file(MIL_TRAN))
+    assert circuit.vsources[0].wave.times == pytest.approx((0.0, 0.0254))
+    assert circuit.tran.tstop == pytest.approx(0.0508)
+    assert circuit.ic == {"n": pytest.approx(0.0254)}
+    at_bare, when_bare, when_braced = circuit.measures
+    assert (at_bare.at, when_bare.trig.level, when_braced.trig.level) == pytest.approx((0.0127, 0.0127, 0.5))
+
+
+@pytest.mark.ngspice
+def test_mil_in_transient_lines_against_ngspice(tmp_path):
+    circuit = flatten(parse_file(MIL_TRAN))
+    vectors = {"tstop": "time[length(time)-1]", "ic": "v(n)[0]"}
+    output, found = ngspice_values(MIL_TRAN, "run", vectors, tmp_path)
+    assert found["tstop"] == pytest.approx(circuit.tran.tstop, rel=1e-6)
+    assert found["ic"] == pytest.approx(circuit.ic["n"], rel=1e-6)
+
+    # on the ramp of va, the results show which time and level ngspice read
+    measured = parse_output(output, names=["at_bare", "when_bare", "when_braced"])
+    wave = circuit.vsources[0].wave
+    at_bare, when_bare, when_braced = circuit.measures
+    assert measured["at_bare"] == pytest.approx(np.interp(at_bare.at, wave.times, wave.levels), rel=1e-4)
+    for spec in (when_bare, when_braced):
+        assert measured[spec.name] == pytest.approx(np.interp(spec.trig.level, wave.levels, wave.times), rel=1e-4)
+
+
+def test_garbled_value_on_a_device_line_names_the_line():
+    with pytest.raises(NetlistError, match=r"deck.sp, line 2: value of r1: unexpected '.3'"):
+        parse("garbled\nr1 a 0 1.2.3\n.end\n", "deck.sp")
 
 
 @pytest.mark.parametrize("line, message", [
@@ -382,6 +536,14 @@ def test_parse_output_failed_measures():
 def test_parse_output_garbled(text, message):
     with pytest.raises(MeasureError, match=message):
         parse_output(text)
+
+
+def test_missing_measure_names_the_deck_the_measure_and_the_point():
+    points = [{"load": 1e-15}, {"load": 2e-15}]
+    results = [{"delay": 1e-10, "settled": 1.8}, {"delay": None, "settled": 1.8}]
+    measure.require_measures("arc.sp", points[:1], results[:1])
+    with pytest.raises(MeasureError, match=r"^arc.sp: measures \['delay'\] not found at \{'load': 2e-15\}$"):
+        measure.require_measures("arc.sp", points, results)
 
 
 def test_parse_output_requires_named_measures():

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from kitrap import traps
-from kitrap.errors import CornerError
+from kitrap.checks import trapshift
+from kitrap.errors import CornerError, KitrapError
 
 PDK = Path(os.environ["PDK_ROOT"])
 CASES = Path(__file__).parent / "cases" / "kit"
@@ -121,3 +122,62 @@ def test_gate_source_rejects_bad_input():
         traps.gate_source_value("nfet_01v8", -0.01)
     with pytest.raises(CornerError, match="dvth"):
         traps.gate_source_value("nfet_01v8", float("inf"))
+
+
+# Trap shift check
+
+TRAP_SHIFT = Path(__file__).parent / "cases" / "trap_shift.toml"
+
+
+def device_tokens(sizes: str) -> list[str]:
+    return f"XNA Y A mid VNB sky130_fd_pr__nfet_01v8 {sizes} ad=0.1885 as=0.06825".split()
+
+
+def test_device_size_of_a_cell_line():
+    assert trapshift.device_size(device_tokens("w=0.65 l=0.15"), "XNA") == pytest.approx((0.65, 0.15))
+    # w and l are subcircuit parameters, which numparam reads with mil as milli
+    assert trapshift.device_size(device_tokens("W=650mil L=150mil"), "XNA") == pytest.approx((0.65, 0.15))
+
+
+@pytest.mark.parametrize("sizes, message", [
+    ("w=0.65", "device line of XNA has no l="),
+    ("l=0.15", "device line of XNA has no w="),
+    ("w=0.6.5 l=0.15", "w=0.6.5 of XNA is not a number"),
+    ("w=0.65 l={2*lmin}", r"l=\{2\*lmin\} of XNA is not a number"),
+])
+def test_device_size_missing_or_garbled(sizes, message):
+    with pytest.raises(KitrapError, match=message):
+        trapshift.device_size(device_tokens(sizes), "XNA")
+
+
+def test_trap_shift_works_under_its_build_folder(tmp_path, monkeypatch):
+    calls = []
+
+    def check_trap(corner, spec, trap, grid, folder, build):
+        calls.append((trap.device, folder, build))
+        return trap.device
+
+    monkeypatch.setattr(trapshift, "check_trap", check_trap)
+    assert trapshift.run(TRAP_SHIFT, build=tmp_path) == ["XNA", "XP"]
+    work = tmp_path / "checks" / "trapshift" / "tt_025C_1v80_traps"
+    assert calls == [("XNA", work / "xna", tmp_path), ("XP", work / "xp", tmp_path)]
+
+    calls.clear()
+    trapshift.run(TRAP_SHIFT)
+    assert calls[0][1:] == (Path("build/checks/trapshift/tt_025C_1v80_traps/xna"), Path("build"))
+
+
+def test_trap_shift_command_line_takes_a_build_folder(tmp_path, monkeypatch, capsys):
+    given = []
+    passing = trapshift.Result("tt_025C_1v80_traps", "kitrap_inv_1", "XP", "A cell_rise", -0.01, 0.002, 0.002,
+                               1e-5)
+
+    def run(corner_file, build):
+        given.append((corner_file, build))
+        return [passing]
+
+    monkeypatch.setattr(trapshift, "run", run)
+    assert trapshift.main([str(TRAP_SHIFT), "--build", str(tmp_path)]) == 0
+    assert trapshift.main([str(TRAP_SHIFT)]) == 0
+    assert given == [(TRAP_SHIFT, tmp_path), (TRAP_SHIFT, Path("build"))]
+    assert "trap shift PASS: 1 of 1 traps pass" in capsys.readouterr().out

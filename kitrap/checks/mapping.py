@@ -1,5 +1,6 @@
 """Mapping check: Yosys maps a small design onto a written library, and OpenSTA reads it."""
 
+import argparse
 import json
 import re
 import shutil
@@ -167,14 +168,13 @@ def check_mapping(liberty_path, workdir) -> Findings:
 
 
 def main(arguments=None) -> int:
-    arguments = sys.argv[1:] if arguments is None else arguments
-    if not arguments:
-        print("usage: python3 -m kitrap.checks.mapping LIB...", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="python3 -m kitrap.checks.mapping")
+    parser.add_argument("libraries", type=Path, nargs="+", metavar="LIB")
+    parser.add_argument("--build", type=Path, default=Path("build"), help="folder of the check's work")
+    arguments = parser.parse_args(arguments)
     failed = 0
-    for name in arguments:
-        path = Path(name)
-        workdir = Path("build") / "checks" / "mapping" / f"{path.parent.name}_{path.stem}"
+    for path in arguments.libraries:
+        workdir = arguments.build / "checks" / "mapping" / f"{path.parent.name}_{path.stem}"
         try:
             findings = check_mapping(path, workdir)
         except KitrapError as error:

@@ -1,5 +1,6 @@
 """Pin capacitance and leakage from the written Liberty against direct ngspice runs of the same decks."""
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -22,11 +23,23 @@ class Row:
 
     @property
     def error(self) -> float:
+        if self.reference == 0:
+            return 0.0 if self.ours == 0 else math.copysign(math.inf, self.ours)
         return (self.ours - self.reference) / self.reference
 
     @property
     def passed(self) -> bool:
         return abs(self.error) <= BOUND
+
+
+def failures(rows: list[Row]) -> list[Row]:
+    if not rows:
+        raise KitrapError("pin capacitance and leakage: nothing was compared")
+    return [row for row in rows if not row.passed]
+
+
+def worst(rows: list[Row]) -> Row:
+    return max(rows, key=lambda row: abs(row.error))
 
 
 def written_value(group, name: str, where: str) -> float:

@@ -445,7 +445,7 @@ class CornerSet:
     records: list                # (arc deck, parameter sets)
 
 
-def corner_sets(corner_file: Path, build: Path = Path("build"), record: str = RECORDED_CELL) -> dict:
+def corner_sets(corner_file: Path, build: Path, record: str = RECORDED_CELL) -> dict:
     """(process, temp) -> instances of the netlists and the arc decks that `kitrap characterise` wrote."""
     from ..flow import plan
     from ..solver import instances_of
@@ -533,7 +533,7 @@ def judge(report: Report, listed: dict) -> tuple[bool, list[str]]:
     return passed and bool(report.rows), lines
 
 
-def run_for_corners(corner_file: Path, build: Path = Path("build"), record: str = RECORDED_CELL,
+def run_for_corners(corner_file: Path, build: Path, record: str = RECORDED_CELL,
                     pending: Path = PENDING) -> tuple[bool, str]:
     texts, passed = [], True
     listed = listed_misses(pending)

@@ -13,10 +13,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import corners as corner_files
-from .. import kit
-from ..characterise import ArcPoint, START, arc_deck, arc_figures, arc_params, cell_text, load_cells, run_deck
+from .. import kit, ngspice
+from ..characterise import ArcPoint, START, arc_deck, arc_figures, arc_params, cell_text, load_cells
 from ..errors import KitrapError
 from ..flow import corner_tables, write_netlist
+from ..spice.values import EXPRESSION, number
 
 CHARGE = 1.602176634e-19
 EPSILON_0 = 8.8541878128e-12
@@ -77,6 +78,21 @@ def device_line(text: str, device: str) -> tuple[int, list[str]]:
     raise KitrapError(f"trap shift: no device {device} in the cell netlist")
 
 
+def device_size(tokens: list[str], device: str) -> tuple[float, float]:
+    """w and l of an X device line in um. They are subcircuit parameters, so numparam reads them."""
+    pairs = (token.split("=", 1) for token in tokens[6:] if "=" in token)
+    values = {key.lower(): value for key, value in pairs}
+    sizes = []
+    for key in ("w", "l"):
+        if key not in values:
+            raise KitrapError(f"trap shift: device line of {device} has no {key}=")
+        try:
+            sizes.append(number(values[key], EXPRESSION))
+        except ValueError:
+            raise KitrapError(f"trap shift: {key}={values[key]} of {device} is not a number") from None
+    return sizes[0], sizes[1]
+
+
 def reference_netlist(spec, device: str, path: Path) -> str:
     """The trap-free cell with a source of value {trap_offset} in series with the device's gate."""
     lines = cell_text(spec).splitlines()
@@ -109,13 +125,12 @@ def delays(results, point, vdd, where) -> list[float]:
     return [arc_figures(result, point, vdd, where)[0] for result in results]
 
 
-def check_trap(corner, spec, trap, grid, folder: Path) -> Result:
+def check_trap(corner, spec, trap, grid, folder: Path, build: Path) -> Result:
     where = f"{spec.name} at {corner.name}"
     text = cell_text(spec)
     _, tokens = device_line(text, trap.device)
     model = tokens[5].lower()
-    values = {k.lower(): v for k, v in (t.split("=", 1) for t in tokens[6:] if "=" in t)}
-    w, l = kit.number(values["w"]), kit.number(values["l"])
+    w, l = device_size(tokens, trap.device)
     offset = reference_offset(model, corner.process, w, l, trap.count, trap.depth_nm, trap.lambda_nm)
 
     # ngspice on the check's own netlist
@@ -125,14 +140,15 @@ def check_trap(corner, spec, trap, grid, folder: Path) -> Result:
     base = arc_params(spec, grid, point)
     runs = [{**base, "trap_offset": offset}, {**base, "trap_offset": 0.0},
             {**base, "trap_offset": 0.0, "start": START + NUDGE}]
-    trapped, twin, nudged = delays(run_deck(deck, runs, "ngspice"), point, corner.vdd, where)
+    references = ngspice.run_points(deck, runs, folder=build / "ngspice")
+    trapped, twin, nudged = delays(references, point, corner.vdd, where)
     reference, reference_scatter = trapped - twin, abs(nudged - twin)
 
     # our solver on the product's flat netlists, trapped and twin in one batch
     ours_folder = folder / "ours"
     trapped_netlist = write_netlist(spec, corner, ours_folder / "trapped")
     twin_netlist = write_netlist(spec, corner, ours_folder / "twin", zero_traps=True)
-    tables = corner_tables([trapped_netlist, twin_netlist], corner, Path("build"))
+    tables = corner_tables([trapped_netlist, twin_netlist], corner, build)
     trapped_deck = arc_deck(spec, corner, trapped_netlist, grid, ours_folder / "trapped")
     twin_deck = arc_deck(spec, corner, twin_netlist, grid, ours_folder / "twin")
     ours_trapped, ours_twin, ours_nudged = paired_run(trapped_deck, twin_deck, base, tables, point,
@@ -147,19 +163,22 @@ def check_trap(corner, spec, trap, grid, folder: Path) -> Result:
 def paired_run(trapped_deck, twin_deck, params, tables, point, vdd, where):
     from ..solver import simulate
     from ..spice import flatten, parse_file
+    from ..spice.measure import require_measures
 
-    circuits = [flatten(parse_file(trapped_deck), params=params),
-                flatten(parse_file(twin_deck), params=params),
-                flatten(parse_file(twin_deck), params={**params, "start": START + NUDGE})]
+    twin = parse_file(twin_deck)
+    twin_points = [params, {**params, "start": START + NUDGE}]
+    circuits = [flatten(parse_file(trapped_deck), params=params)]
+    circuits += [flatten(twin, params=twin_params) for twin_params in twin_points]
     _, results = simulate(circuits, tables, name=f"{trapped_deck} with its twin")
-    for result in results:
-        missing = [name for name, value in result.items() if value is None]
-        if missing:
-            raise KitrapError(f"{where}: measures {missing} not found in the paired run")
+    require_measures(trapped_deck, [params], results[:1], f" in the paired run of {where}")
+    require_measures(twin_deck, twin_points, results[1:], f" in the paired run of {where}")
     return delays(results, point, vdd, where)
 
 
-def run(corner_file: Path, folder: Path = Path("build/checks/trapshift")) -> list[Result]:
+def run(corner_file: Path, folder: Path | None = None, build: Path = Path("build")) -> list[Result]:
+    """Every trap of the corner file; the work goes to folder, by default build/checks/trapshift, and
+    the device tables to the cache under build."""
+    folder = build / "checks" / "trapshift" if folder is None else folder
     _, corners = corner_files.load(corner_file)
     grid, specs = load_cells()
     results = []
@@ -169,7 +188,8 @@ def run(corner_file: Path, folder: Path = Path("build/checks/trapshift")) -> lis
                 raise KitrapError(f"{corner_file}: trap shift runs on leaf-cell traps only")
             spec = specs[trap.cell]
             single = corner_files.Corner(corner.name, corner.process, corner.vdd, corner.temp, (trap,))
-            results.append(check_trap(single, spec, trap, grid, folder / corner.name / trap.device.lower()))
+            work = folder / corner.name / trap.device.lower()
+            results.append(check_trap(single, spec, trap, grid, work, build))
     if not results:
         raise KitrapError(f"{corner_file}: no traps to check")
     return results
@@ -187,8 +207,9 @@ def report(results: list[Result]) -> str:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m kitrap.checks.trapshift")
     parser.add_argument("corners", type=Path)
+    parser.add_argument("--build", type=Path, default=Path("build"), help="folder for the tables and the work")
     args = parser.parse_args(argv)
-    results = run(args.corners)
+    results = run(args.corners, build=args.build)
     print(report(results))
     failed = [r for r in results if not r.passed]
     print(f"trap shift {'FAIL' if failed else 'PASS'}: {len(results) - len(failed)} of {len(results)} traps pass")

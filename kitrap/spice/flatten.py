@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from ..errors import NetlistError
 from .parser import Deck, Element, Where
 from .sources import Dc, Pulse, Pwl
-from .values import Expression, ExpressionError
+from .values import EXPRESSION, Expression, ExpressionError
 
 MOS_MODEL = re.compile(r"sky130_fd_pr__(nfet|pfet)_01v8(_hvt|_lvt)?")
 MOS_PARAMETERS = ("w", "l", "nf", "ad", "as", "pd", "ps", "m")
@@ -193,9 +193,10 @@ def _override(scope: Scope, params, source):
             raise NetlistError(f"{source}: override of unknown parameter {key} "
                                f"(the {scope.label} defines {', '.join(sorted(known)) or 'none'})")
         if isinstance(value, str):
+            # an override is an alterparam, which numparam reads as a .param value
             where = Where(source, 0, f"{key}={value}")
             try:
-                expression = Expression(value)
+                expression = Expression(value, EXPRESSION)
             except ExpressionError as error:
                 raise NetlistError(f"{source}: override {key}={value}: {error}") from None
             scope.define(key, expression, where)

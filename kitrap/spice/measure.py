@@ -9,6 +9,7 @@ import numpy as np
 
 from ..errors import MeasureError
 from .parser import Where, expression, split_parameter, split_tokens
+from .values import LITERAL
 
 NAME = re.compile(r"[a-z_][\w.]*")
 PROBE = re.compile(r"([vi])\(([^(),\s]+)\)")
@@ -99,7 +100,8 @@ def parse_measure(line: str, where: Where) -> MeasureSpec:
         probe = _probe(rest[0], name, where)
         tail = rest[1:]
         if len(tail) == 1 and split_parameter(tail[0])[0] == "at":
-            expressions.append(("at", expression(split_parameter(tail[0])[1], where, f"AT of {name}")))
+            at = split_parameter(tail[0])[1]
+            expressions.append(("at", expression(at, where, f"AT of {name}", LITERAL)))
             measure = Measure(name, "find_at", find=probe, at=math.nan)
         elif tail and tail[0] == "when":
             measure = Measure(name, "find_when", find=probe, trig=_when(tail[1:], name, where, expressions))
@@ -112,7 +114,8 @@ def parse_measure(line: str, where: Where) -> MeasureSpec:
         options = _options(rest[1:], name, where, {"from", "to"})
         for key in ("from", "to"):
             if key in options:
-                expressions.append((key, expression(options[key], where, f"{key.upper()} of {name}")))
+                value = expression(options[key], where, f"{key.upper()} of {name}", LITERAL)
+                expressions.append((key, value))
         measure = Measure(name, kind, find=probe)
     else:
         raise where.error(f"measure {name}: {kind.upper()} is not supported "
@@ -137,9 +140,9 @@ def _clause(tokens, clause, name, where, expressions, trigger=False):
     if "val" not in options:
         raise where.error(f"measure {name}: {clause.upper()} without VAL=")
     edge, count = _edge(options, name, where, required=trigger)
-    expressions.append((f"{clause}_val", expression(options["val"], where, f"VAL of {name}")))
+    expressions.append((f"{clause}_val", expression(options["val"], where, f"VAL of {name}", LITERAL)))
     if "td" in options:
-        expressions.append((f"{clause}_td", expression(options["td"], where, f"TD of {name}")))
+        expressions.append((f"{clause}_td", expression(options["td"], where, f"TD of {name}", LITERAL)))
     return Crossing(probe, math.nan, edge, count, 0.0)
 
 
@@ -154,9 +157,9 @@ def _when(tokens, name, where, expressions):
         raise where.error(f"measure {name}: WHEN against another probe is not supported")
     options = _options(tokens[1:], name, where, {"td", *EDGES})
     edge, count = _edge(options, name, where, required=False)
-    expressions.append(("trig_val", expression(level, where, f"WHEN value of {name}")))
+    expressions.append(("trig_val", expression(level, where, f"WHEN value of {name}", LITERAL)))
     if "td" in options:
-        expressions.append(("trig_td", expression(options["td"], where, f"TD of {name}")))
+        expressions.append(("trig_td", expression(options["td"], where, f"TD of {name}", LITERAL)))
     return Crossing(probe, math.nan, edge, count, 0.0)
 
 
@@ -187,6 +190,15 @@ def _edge(options, name, where, required):
     if not re.fullmatch(r"\d+", text) or int(text) < 1:
         raise where.error(f"measure {name}: {edge.upper()}={text} must be a whole number from 1 or LAST")
     return edge, int(text)
+
+
+def require_measures(deck, points: list[dict], results: list[dict], why: str = ""):
+    """Every measure of every run must be found; the first run that misses one names the deck, the
+    measures and its parameters."""
+    for point, result in zip(points, results, strict=True):
+        missing = [name for name, value in result.items() if value is None]
+        if missing:
+            raise MeasureError(f"{deck}: measures {missing} not found at {point}{why}")
 
 
 # evaluation

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import NetlistError
-from .values import Expression, ExpressionError
+from .values import EXPRESSION, LITERAL, Context, Expression, ExpressionError
 
 
 @dataclass(frozen=True)
@@ -65,6 +65,7 @@ UNSUPPORTED_NOTE = "not in the supported SPICE subset"
 COMMENT_DOLLAR = re.compile(r"(^|\s)\$(\s|$)")
 EQUALS = re.compile(r"\s*=\s*")
 PARAM_START = re.compile(r"([a-z_]\w*)\s*=(?!=)")
+PLAIN_NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?")
 QUOTED_PATH = re.compile(r"""^\.(?:include|inc|lib)\s+(?:"([^"]*)"|'([^']*)'|(\S+))\s*(.*)$""", re.IGNORECASE)
 
 
@@ -170,11 +171,11 @@ def split_parameter(token: str):
     return None, token
 
 
-def expression(text: str, where: Where, what: str) -> Expression:
+def expression(text: str, where: Where, what: str, context: Context) -> Expression:
     if not text:
         raise where.error(f"{what} has no value")
     try:
-        return Expression(text)
+        return Expression(text, context)
     except ExpressionError as error:
         raise where.error(f"{what}: {error}") from None
 
@@ -268,7 +269,7 @@ class _Reader:
                 raise where.error(f"parameter {name} is defined twice")
             defined.add(name)
             text = rest[match.end():end].strip()
-            self.body.params.append((name, expression(text, where, f"parameter {name}"), where))
+            self.body.params.append((name, expression(text, where, f"parameter {name}", EXPRESSION), where))
 
     def ic(self, line, where):
         self.top_only(where, ".ic")
@@ -281,7 +282,7 @@ class _Reader:
             if not match:
                 raise where.error(f"cannot read {token!r} as v(node)=value")
             node = "0" if match.group(1) == "gnd" else match.group(1)
-            self.deck.ic.append((node, expression(value, where, f"initial value of {node}"), where))
+            self.deck.ic.append((node, expression(value, where, f"initial value of {node}", LITERAL), where))
 
     def tran(self, line, where):
         self.top_only(where, ".tran")
@@ -291,7 +292,7 @@ class _Reader:
         if not 2 <= len(tokens) <= 4:
             raise where.error(".tran takes tstep tstop [tstart [tmax]]")
         names = ["tstep", "tstop", "tstart", "tmax"]
-        values = [expression(token, where, names[k]) for k, token in enumerate(tokens)]
+        values = [expression(token, where, names[k], LITERAL) for k, token in enumerate(tokens)]
         self.deck.tran = (values, where)
 
     def option(self, line, where):
@@ -307,7 +308,11 @@ class _Reader:
         tokens = split_tokens(line, where)[1:]
         if len(tokens) != 1:
             raise where.error(".temp takes one value")
-        self.deck.temp = (expression(tokens[0], where, "temperature"), where)
+        # ngspice warns and stays at 27 C on a bare value with a suffix or any arithmetic
+        if tokens[0][0] not in "{'" and not PLAIN_NUMBER.fullmatch(tokens[0]):
+            raise where.error(f".temp {tokens[0]}: ngspice reads only a plain number here, or an "
+                              f"expression in braces or quotes")
+        self.deck.temp = (expression(tokens[0], where, "temperature", LITERAL), where)
 
     def measure(self, line, where):
         from .measure import parse_measure
@@ -359,7 +364,7 @@ class _Reader:
     def two_terminal(self, kind, name, tokens, where):
         if len(tokens) != 4 or split_parameter(tokens[3])[0] is not None:
             raise where.error(f"{name} needs exactly two nodes and a value")
-        value = expression(tokens[3], where, f"value of {name}")
+        value = expression(tokens[3], where, f"value of {name}", LITERAL)
         return Element(kind, name, tokens[1:3], where, value=value)
 
     def source(self, kind, name, tokens, where):
@@ -380,7 +385,7 @@ class _Reader:
         if level is not None and split_parameter(level)[0] is not None:
             raise where.error(f"{name}: {level} is {UNSUPPORTED_NOTE}")
         if not spec:
-            wave = ("dc", [expression(level, where, f"value of {name}")])
+            wave = ("dc", [expression(level, where, f"value of {name}", LITERAL)])
         elif len(spec) == 1:
             wave = self.function(name, spec[0], where)
         else:
@@ -396,7 +401,8 @@ class _Reader:
         for argument in arguments:
             if split_parameter(argument)[0] is not None:
                 raise where.error(f"{name}: {shape} option {argument} is {UNSUPPORTED_NOTE}")
-        values = [expression(argument, where, f"{shape} argument of {name}") for argument in arguments]
+        values = [expression(argument, where, f"{shape} argument of {name}", LITERAL)
+                  for argument in arguments]
         if shape == "pulse" and not 2 <= len(values) <= 7:
             raise where.error(f"{name}: PULSE takes two to seven values (v1 v2 td tr tf pw per)")
         if shape == "pwl" and (len(values) < 2 or len(values) % 2):
@@ -412,7 +418,8 @@ class _Reader:
 
 
 def nodes_and_parameters(tokens, where, late: str, label: str, prefix: str = ""):
-    """Plain tokens up to the first key=value, then only key=value; late and label take {token} and {key}."""
+    """Plain tokens up to the first key=value, then only key=value; late and label take {token} and {key}.
+    Both .subckt defaults and X parameters go to numparam, so their values are expressions."""
     nodes, params = [], {}
     for token in tokens:
         key, value = split_parameter(token)
@@ -423,5 +430,5 @@ def nodes_and_parameters(tokens, where, late: str, label: str, prefix: str = "")
         else:
             if key in params:
                 raise where.error(f"{prefix}parameter {key} given twice")
-            params[key] = expression(value, where, label.format(key=key))
+            params[key] = expression(value, where, label.format(key=key), EXPRESSION)
     return nodes, params

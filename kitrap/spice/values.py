@@ -3,10 +3,10 @@
 import math
 import re
 from decimal import Decimal
+from enum import Enum
 
-# ngspice reads "mil" as milli as well, so it needs no entry of its own
-SCALES = {"t": "1e12", "g": "1e9", "meg": "1e6", "k": "1e3", "m": "1e-3", "u": "1e-6", "n": "1e-9",
-          "p": "1e-12", "f": "1e-15", "a": "1e-18"}
+SCALES = {"t": "1e12", "g": "1e9", "k": "1e3", "m": "1e-3", "u": "1e-6", "n": "1e-9", "p": "1e-12",
+          "f": "1e-15", "a": "1e-18"}
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?([a-z_]*)", re.IGNORECASE)
 TOKEN = re.compile(r"\s*(?:(?P<number>(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?[a-zA-Z_]*)"
@@ -22,28 +22,40 @@ FUNCTIONS = {
 }
 
 
-def scale_of(letters: str) -> Decimal:
+class Context(Enum):
+    """Where ngspice reads a number. Only the suffix mil differs between the two: 25.4e-6 as a
+    literal, but milli in numparam, which reads every suffix but meg by its first letter."""
+    LITERAL = "literal"          # bare values of R, C, sources, .model cards, .ic, .tran and .meas
+    EXPRESSION = "expression"    # .param, .subckt defaults, X parameters, anything in braces or quotes
+
+
+LITERAL = Context.LITERAL
+EXPRESSION = Context.EXPRESSION
+
+
+def scale_of(letters: str, context: Context) -> Decimal:
     letters = letters.lower()
     if letters.startswith("meg"):
-        return Decimal(SCALES["meg"])
+        return Decimal("1e6")
+    if letters.startswith("mil") and context is LITERAL:
+        return Decimal("25.4e-6")
     if letters and letters[0] in SCALES:
         return Decimal(SCALES[letters[0]])
     return Decimal(1)
 
 
-def number(text: str) -> float:
-    """Value of one SPICE number such as 1.5ns, 650000u or 10meg; ValueError otherwise."""
+def number(text: str, context: Context) -> float:
+    """Value of one SPICE number such as 1.5ns, 650000u or 10meg, read as ngspice reads it in context;
+    ValueError otherwise."""
+    if not isinstance(context, Context):
+        raise TypeError(f"context must be LITERAL or EXPRESSION, got {context!r}")
     match = NUMBER.fullmatch(text.strip())
     if not match:
         raise ValueError(f"not a number: {text!r}")
     letters = match.group(1)
     mantissa = match.group(0)[:len(match.group(0)) - len(letters)]
     # decimal scaling keeps 3n equal to 3e-9, as a C reader of "3e-9" would give
-    return float(Decimal(mantissa) * scale_of(letters))
-
-
-def is_number(text: str) -> bool:
-    return NUMBER.fullmatch(text.strip()) is not None
+    return float(Decimal(mantissa) * scale_of(letters, context))
 
 
 class ExpressionError(ValueError):
@@ -51,14 +63,20 @@ class ExpressionError(ValueError):
 
 
 class Expression:
-    """A parsed expression; evaluate() looks each name up through a callable."""
+    """A parsed expression; evaluate() looks each name up through a callable. The context is that of
+    bare text, as the line it came from gives it; braces or quotes make it an expression."""
 
-    def __init__(self, text: str):
+    def __init__(self, text: str, context: Context):
+        if not isinstance(context, Context):
+            raise TypeError(f"context must be LITERAL or EXPRESSION, got {context!r}")
         self.text = text.strip()
+        self.context = context
         if self.text.startswith("{") and self.text.endswith("}"):
             self.text = self.text[1:-1].strip()
+            self.context = EXPRESSION
         elif len(self.text) >= 2 and self.text[0] == self.text[-1] == "'":
             self.text = self.text[1:-1].strip()
+            self.context = EXPRESSION
         self._tokens = _tokenize(self.text)
         self._position = 0
         self.tree = self._sum()
@@ -131,7 +149,7 @@ class Expression:
     def _atom(self):
         kind, text = self._take()
         if kind == "number":
-            return ("num", number(text))
+            return ("num", number(text, self.context))
         if kind == "name":
             if self._peek() == ("op", "("):
                 return self._call(text)
@@ -218,9 +236,9 @@ def _names(node):
     return _names(node[1]) | _names(node[2])
 
 
-def constant(text: str) -> float:
+def constant(text: str, context: Context) -> float:
     """Value of an expression that uses no parameters."""
-    expression = Expression(text)
+    expression = Expression(text, context)
     if expression.names:
         raise ExpressionError(f"{text!r} uses parameters {sorted(expression.names)}")
     return expression.evaluate(lambda name: None)

@@ -1,0 +1,13 @@
+# One kit inverter on a reduced grid, read with this folder's parent as the working directory. The pin
+# capacitance runs take the fourth slew and the third load, so the grid keeps four by three.
+
+[grid]
+transition = [0.01, 0.05, 0.2, 0.5]
+load = [0.0005, 0.005, 0.02]
+
+[[cell]]
+name = "sky130_fd_sc_hd__inv_1"
+source = "kit"
+footprint = "sky130_fd_sc_hd__inv_1"
+output = "Y"
+function = "!A"
