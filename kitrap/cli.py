@@ -29,7 +29,7 @@ def characterise(args, argv) -> int:
     from .flow import characterise as run
     started = time.time()
     written = run(args.corners, engine=args.engine, build=args.build, generator=command_line(argv),
-                  log=sys.stdout)
+                  log=sys.stdout, cell_file=args.cells)
     for path in written:
         print(f"wrote {path}")
     print(f"characterise: {time.time() - started:.0f} s")
@@ -61,6 +61,7 @@ def main(argv=None) -> int:
     job = commands.add_parser("characterise", help="characterise every corner of a corner file")
     job.add_argument("corners", type=Path)
     job.add_argument("--engine", choices=["kitrap", "ngspice"], default="kitrap")
+    job.add_argument("--cells", type=Path, default=Path("cells/cells.toml"), help="cell list with its grid")
     job.set_defaults(run=characterise)
 
     report = commands.add_parser("compare", help="our solver against ngspice at every grid point, a report "

@@ -19,7 +19,10 @@ class Job:
     cells: list[CellSpec]
 
 
-def plan(corner_file: Path, cell_file: Path = Path("cells/cells.toml")) -> tuple[Grid, list[Job]]:
+CELLS = Path("cells/cells.toml")
+
+
+def plan(corner_file: Path, cell_file: Path = CELLS) -> tuple[Grid, list[Job]]:
     """Read and check every input before anything is simulated."""
     configurations, corners = corner_files.load(corner_file)
     grid, specs = load_cells(cell_file)
@@ -129,14 +132,14 @@ def left_out(pending: Path = PENDING) -> set[tuple[str, str, str]]:
 
 
 def characterise(corner_file: Path, build: Path, engine: str = "kitrap", generator: str = "",
-                 log=None, pending: Path = PENDING) -> list[Path]:
+                 log=None, pending: Path = PENDING, cell_file: Path = CELLS) -> list[Path]:
     """Every job runs before any view is written, so a failure leaves no partial library."""
     from .liberty import write_library
     from .verilog import write_verilog
 
     log = log or sys.stdout
 
-    grid, jobs = plan(corner_file)
+    grid, jobs = plan(corner_file, cell_file)
     omitted = left_out(pending)
     libraries = []
     for job in jobs:

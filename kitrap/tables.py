@@ -454,11 +454,19 @@ def _section_text(text: str, section: str, path: Path) -> list[str]:
     return lines
 
 
+def sweep_digest() -> str:
+    """Hash of the sweep deck, whose options (gmin among them) change every table."""
+    try:
+        return hashlib.sha256(DECK.read_bytes()).hexdigest()
+    except OSError as error:
+        raise TableError(f"sweep deck {DECK}: {error.strerror}") from None
+
+
 def cache_key(instance: Instance, process: str, temp: float, vdd_max: float, spacing, digest: str) -> str:
     fields = {"instance": asdict(instance), "process": process.lower(), "temp": float(temp),
               "vdd_max": float(vdd_max), "spacing": [float(x) for x in spacing], "models": digest,
               "format": FORMAT, "i0": I0, "near": NEAR,
-              "reach": [GATE_REACH, DRAIN_REACH, BODY_FORWARD]}
+              "reach": [GATE_REACH, DRAIN_REACH, BODY_FORWARD], "sweep": sweep_digest()}
     return hashlib.sha256(json.dumps(fields, sort_keys=True).encode()).hexdigest()[:24]
 
 

@@ -50,6 +50,16 @@ def test_bad_corner_file_stops_the_flow(tmp_path, monkeypatch, path, message):
     assert not build.exists()
 
 
+def test_missing_cell_list_stops_the_command_line(tmp_path, monkeypatch, capsys):
+    from kitrap import cli
+    monkeypatch.chdir(ROOT)
+    build = tmp_path / "build"
+    assert cli.main(["characterise", "corners/ci.toml", "--cells", str(BAD / "no_cells.toml"),
+                     "--build", str(build)]) == 2
+    assert "no_cells.toml" in capsys.readouterr().err
+    assert not build.exists()
+
+
 def test_trap_beyond_the_oxide_stops_the_flow(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     monkeypatch.setattr(flow, "corner_tables", no_tables)

@@ -299,6 +299,18 @@ def cache_path(instance, cache):
     return cache / f"{cache_key(instance, 'tt', 25.0, 1.98, SPACING, digest)}.npz"
 
 
+def test_cache_key_follows_the_sweep_deck(tmp_path, monkeypatch):
+    deck = tmp_path / "table_sweep.sp"
+    deck.write_text(tables_module.DECK.read_text())
+    monkeypatch.setattr(tables_module, "DECK", deck)
+    before = cache_key(PFET, "tt", 25.0, 1.98, SPACING, "digest")
+    deck.write_text(deck.read_text().replace(".option nopage", ".option gmin=1e-15 nopage"))
+    assert cache_key(PFET, "tt", 25.0, 1.98, SPACING, "digest") != before
+    deck.unlink()
+    with pytest.raises(TableError, match="sweep deck"):
+        cache_key(PFET, "tt", 25.0, 1.98, SPACING, "digest")
+
+
 def small_surface():
     axes = grid_axes(1.98)
     coefficients = np.zeros(tuple(axis.count + 2 for axis in axes) + (len(COMPONENTS),))
