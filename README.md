@@ -96,17 +96,18 @@ its fault entries. CI runs all of this in order through `.ci/run`, which calls `
 
 ## Stage times
 
-These are the stage times that `.ci/run` printed on a clean clone of commit 3040a54, with two worker
-processes (`KITRAP_WORKERS=2`, the default) on a shared machine where other jobs were running.
+These are the stage times that `.ci/run` printed on a clean clone of commit 7a0a948, with an empty HOME
+and two worker processes (`KITRAP_WORKERS=2`, the default), on a machine where a second clean clone ran
+`make lib` and `make test` and other ngspice jobs ran at the same time (load average 5 to 6 on 8 cores).
 
 | Stage | Time |
 |---|---|
-| install | 12 s |
-| unit tests | 81 s |
-| characterise (3 corners, 5 cells, device tables swept afresh) | 341 s |
-| own checks | 212 s |
-| signoff | 27 s |
-| whole run | 673 s |
+| install | 35 s |
+| unit tests (`make test`) | 397 s |
+| characterise (`make lib`, 3 corners, 5 cells, device tables swept afresh) | 853 s |
+| own checks (`make check`) | 420 s |
+| signoff | 77 s |
+| sum of the stages | 1,782 s |
 
 ## Benchmark
 
