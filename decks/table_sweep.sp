@@ -3,7 +3,7 @@
 * hold n-frame biases and the p devices see their negated copies, so one sweep serves both.
 .lib "${models}" ${process}
 .temp ${temp}
-.option nopage reltol=1e-6 abstol=1e-15 vntol=1e-9
+.option nopage reltol=1e-6 abstol=1e-15 vntol=1e-9 gmin=1e-19
 
 * the drain follows u through the map of the drain axis
 vu u 0 0

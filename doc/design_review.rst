@@ -41,8 +41,8 @@ part and its test exist.
      - high
      - Vgs spans -(vdd_max + 0.6 V) to vdd_max + 0.6 V, Vds reaches vdd_max + 0.4 V and Vbs
        -(vdd_max + 0.4 V). A lookup outside the table is an error that names the device, its bias and
-       the time. Since changed to Vds up to vdd_max + 0.5 V and Vbs from -(vdd_max + 0.5 V) to
-       +0.45 V, as the sections on changes to the plan below give.
+       the time. Since changed to Vds up to vdd_max + 0.7 V and Vbs from -(vdd_max + 0.7 V) to
+       +0.6 V, as the sections on changes to the plan and on the reach below give.
      - ``tests/test_tables.py``, with lookups at Vgs = -VPWR and at 2.2 V that must lie inside the
        table, and a lookup outside it that must raise the error.
    * - 4
@@ -478,11 +478,13 @@ changed.
      - Value
      - Run
    * - ``BODY_FORWARD`` in ``kitrap/tables.py``
-     - +0.45 V
-     - A kit inv_1 driving 0.5 fF from a 10 ps input ramp overshot its supply by 0.32 V at tt, 1.80 V
-       and by 0.38 V at ss, 125 C, 1.40 V, which puts the pfet's body that far above its reversed
-       source. With a reach of +0.5 V, table playback at ff, -40 C missed six points (id 1.9 and Cgd
-       6.8 times their bounds), and with +0.45 V none.
+     - +0.6 V
+     - The floating node a_561_413# of the kit's dfxtp_1 reached VPWR + 0.532 V in ngspice at sf,
+       25 C, 1.98 V, which puts the body of its hvt pfets X2 and X10 0.532 V above their source, and
+       the kit's nand2_1 reached +0.476 V at ss, 25 C, 1.98 V. On a uniform body grid of 0.1 V, a reach
+       of +0.5 V missed six playback points at ff, -40 C and a reach of +0.6 V missed 917 of 10848.
+       With the body axis mapped to 25 mV steps at its forward end, +0.6 V holds the playback bounds at
+       the CI corners (section on the reach over the specification's range below).
    * - ``SCALE`` of the drain map in ``kitrap/tables.py``
      - 0.15
      - A pfet at ss, 100 C had Cgd of 14 aF at Vds = 0, 28 aF at 2 mV and 67 aF at 10 mV, a change on
@@ -500,3 +502,152 @@ changed.
      - 0.4286 and 0.988 ns added
      - Between 0.6507 and 1.5 ns the kit's inv_1 at ff missed by 6.2% between grid points in our former
        unseen-point check. That comparison is now signoff's arcs check.
+
+Reach over the specification's range
+------------------------------------
+
+The tables stopped two cells of the plan with the range error, the kit's nand2_1 at 1.98 V with
++0.476 V of forward body bias and the kit's dfxtp_1 with a floating node above VPWR, so the reach was
+changed to cover every bias that the cells reach over the specification's range. Vds now reaches
+vdd_max + 0.7 V, which also takes Vbs down to -(vdd_max + 0.7 V), and Vbs reaches +0.6 V. Vgs keeps
+vdd_max + 0.6 V. The body axis is uniform in a mapped coordinate w, with steps of 25 mV at the forward
+end that grow to 98 mV from about 1 V below it, 42 points against 31. We worked the change through with
+ngspice 45 on sky130A (combined models), one thread a run, with the kit's start-up file as .spiceinit
+in every run folder, on the uncommitted tree on top of commit adc0819. That tree also held unfinished
+changes to the arc runs and, for the last three reach corners and the second playback
+run, a gmin of 1e-20 in the sweep deck.
+
+The flip-flop runs drove the kit netlist of dfxtp_1 in ngspice with CLK at 10 ps and at 282 ps slews
+and D at 10 ps, with D changing both while CLK was high and while it was low, into 0.5 fF on Q, with
+a 0.3 ps maximum step, at tt, ss, ff, sf and fs, at -40, 25 and 125 C and at 1.40 and 1.98 V (60
+runs). The leaf cell runs took the five cells of the cells configuration at the 18 corners of tt, ss and
+ff, each input rising and falling, in our solver through
+``KITRAP_WORKERS=2 build/venv/bin/kitrap characterise corners/reach.toml --cells tests/cases/reach/cells.toml --build build/reach``,
+and the three kit cells in ngspice with a 0.2 ps maximum step. The peaks of both engines were read at
+10 ps into 0.5 fF. The cells list of that run keeps the four smallest slews and three smallest loads of
+the grid, because pin capacitance is taken at the fourth slew and the third load. The Liberty writer
+takes a 1 by 1 table, but the characterisation does not. The run stopped at its sixteenth corner when
+the leakage deck was changed under it, after 15 corners had passed, and the three corners left
+ran from a corner file that held only them, with the same cells list and build folder. The playback
+runs took the eight instances of the CI corners with the biases recorded from kitrap_nand2_1, at ff,
+-40 C in a table cache of this review's own and at the three CI corners through
+``KITRAP_WORKERS=2 build/venv/bin/python -m kitrap.checks.playback --corners corners/ci.toml --build build/p1``
+after ``KITRAP_WORKERS=2 build/venv/bin/kitrap characterise corners/ci.toml --build build/p1``. The
+check ran before the sweep deck took its gmin and after, the second time with the miss below on the
+pending list, and then passed. One point still misses and stands on the pending list.
+
+.. list-table:: Review of the reach over the specification's range
+   :header-rows: 1
+   :widths: 10 18 32 8 18 14
+
+   * - Change
+     - Case
+     - Finding
+     - Severity
+     - Resolution or reason
+     - Covered by
+   * - Reach
+     - The kit's dfxtp_1 in ngspice, on the flip-flop runs above.
+     - Node a_561_413# reached VPWR + 0.532 V at sf, 25 C, 1.98 V with the 282 ps clock and VPWR +
+       0.526 V with the 10 ps clock. Among tt, ss and ff the highest was VPWR + 0.512 V at ss, 25 C,
+       1.98 V. That node is the source of the hvt pfets X2 and X10, whose body is VPWR, so the largest
+       forward body bias was +0.532 V. The largest Vds was 2.550 V (X2, ss, 25 C, 1.98 V), against
+       the 2.585 V of the first review's run, Vgs stayed within VPWR + 0.236 V and -(VPWR + 0.169 V),
+       and Vbs above -(VPWR + 0.122 V). With a 0.2 ps maximum step ngspice stopped at 11 ns with its
+       time step too small, and 0.25 and 0.3 ps gave the same peak within 0.1 mV.
+     - high
+     - Fixed. The body axis reaches +0.6 V and the drain axis 2.68 V, which leaves 68 mV over the
+       largest forward bias and 95 mV over the largest Vds seen, the first review's 2.585 V. The clock
+       slew moved the peak by 6 mV, and on the leaf cells our solver's forward body peaks lay within
+       2.4 mV of ngspice's (row below). Our solver does not yet read the flip-flop's special nfet, so
+       the cell itself cannot run in it.
+     - ``tests/test_tables.py``, with the flip-flop's and nand2_1's peak biases inside the table and a
+       bias 2 mV past each edge that raises the range error. Pending as
+       ``cells/sky130_fd_sc_hd__dfxtp_1`` for the special nfet.
+   * - Reach
+     - The five cells in our solver at the 18 corners, on the reach runs above, and the three kit
+       cells in ngspice at the same corners.
+     - No corner stopped with the range error. In our solver the largest forward body bias was
+       +0.4732 V (nand2_1 with B rising, ss, 25 C, 1.98 V), Vds stayed within VPWR + 0.440 V (inv_1,
+       ss, -40 C, 1.40 V), Vgs from -0.278 V to VPWR + 0.278 V, and Vbs above -(VPWR + 0.075 V). In
+       ngspice the same edges gave +0.4758 V, VPWR + 0.440 V and VPWR + 0.277 V. On the 504 device
+       edges that both engines ran, our solver's forward body peak lay from 7.5 mV below to 2.4 mV
+       above ngspice's, and within 2.6 mV below and 0.2 mV above it where ngspice passed +0.4 V.
+     - none
+     - Holds, with 127 mV to spare in forward body bias and 0.31 V in Vds.
+     - The lookup error, which names the device, its bias and the time.
+   * - Body axis
+     - Table playback at ff, -40 C with the reach at +0.6 V on a uniform body grid of 0.1 V (34
+       points), with the points of the check before the forward body points were added.
+     - 917 of 10848 comparisons missed, the worst id 31.0 times its bound at small Vds with Vbs
+       +0.35 V, inside the former reach, and the worst ib 6.3 times at Vbs +0.55 V. The misses lay on
+       the four instances without junction area. At ff, -40 C their junctions draw tens of uA in
+       forward bias (33.6 uA at +0.575 V on the kit's 0.65/0.15 nfet), and the drop that the grid
+       keeps from terminal to internal bias bends within tens of mV there, to 11.7 mV at +0.6 V on the
+       0.52/0.15 nfet with the channel off. A spline on 0.1 V steps misses the bend, and the miss rings
+       back into the intervals below. With the channel off the same drop stayed under 0.2 mV at +0.6 V
+       at tt, 25 C, ss, 100 C and at ff and ss, 125 C.
+     - high
+     - Not taken.
+     - This review's runs only.
+   * - Body axis
+     - The same corner on a uniform body grid of 0.05 V (67 points, twice the sweep time and the
+       size), with the points of the check as changed.
+     - 192 of 14496 comparisons missed, the worst id 45.1 times its bound at Vbs +0.575 V.
+     - high
+     - Not taken.
+     - This review's runs only.
+   * - Body axis
+     - The same corner on the mapped body axis (``BODY_RATIO`` 4 and ``BODY_LENGTH`` 0.25 V, 42
+       points), with the points of the check as changed.
+     - Every one of 15392 comparisons passed, the worst id at 0.44 of its bound, ib 0.14, Cgg 0.02 and
+       Cgd 0.66.
+     - none
+     - Taken. Steps stay under 36 mV from +0.45 V up.
+     - The table playback check, and the map tests in ``tests/test_tables.py``.
+   * - Playback points
+     - Where the check takes its points near the new edges.
+     - Its points follow the axes, so the last intervals of Vds and Vbs moved with the reach. The check
+       now also takes current points in every body interval from +0.3 V to the forward end, and
+       capacitance points at Vbs near +0.5 V and in the last body interval, off and on, at small Vds
+       and at the top of the drain axis.
+     - none
+     - Added as the points labelled forward body.
+     - ``tests/test_playback.py``, which holds the largest Vds and Vbs of the points to the last
+       interval of each axis, together and apart.
+   * - Playback
+     - The three CI corners, on the playback runs above, once before the sweep deck took its gmin and
+       once after, each with its own sweeps.
+     - Both runs gave the same figures. At ff, -40 C and at tt, 25 C every one of 15392 comparisons
+       passed (worst id 0.44 and 0.25 of the bound). At ss, 100 C one missed, Cgd of kitrap_nand2_1's
+       asymmetric nfet at Vds 1.5 mV, Vgs 0.521 V and Vbs 0.594 V, 408.0 aF against 417.0 aF from the
+       AC run (1.09 times the bound).
+       The derivative of BSIM4's own gate charge gives 417.1 aF there, so the table departs. Its Cgd
+       rises from 401.5 aF at Vds = 0 to 411.4 aF at 4 mV, while BSIM4's falls from 417.1 aF at 1.5 mV
+       to 413.9 aF at 3 mV, and at Vbs +0.45 V the table follows within 0.05 of the bound. The
+       intrinsic gate charge is smooth where the internal Vds crosses zero, 0.2 mV above the terminal
+       tie.
+     - low
+     - Open. The cause is not found. The error is 2.2% of Cgd below 3 mV of Vds with the body
+       forward biased near the reach.
+     - Pending as
+       ``miss/playback/ss_100/cgd/sky130_fd_pr__nfet_01v8_w0.65_l0.15_ad0.06825_as0.1885/forward_body``.
+   * - Listed misses
+     - The two AC cases of ``tests/test_playback.py`` on the new grid.
+     - At the zero crossing of Cgd (ff, -40 C) the table now gives 8.57 zF against 8.51 zF on the
+       former grid, 12.1 times the bound against 11.31 zF from the AC run. The small-Vds case at ss,
+       100 C gives 1.8455 aF, 10.9 times, as before, on the bias it was found at, which the test now
+       holds fixed rather than taking from the grid.
+     - none
+     - The zero-crossing row of the pending list states the new figure.
+     - Pending as ``miss/ac_cgd_zero_crossing`` and ``miss/ac_cgd_small_vds``.
+   * - Cost
+     - Table size, and sweeps of kitrap_nand2_1's pfet at ff, -40 C, one instance a deck on one worker
+       of a machine shared with other jobs.
+     - A surface grows from 33.24 to 45.22 MB (107 by 150 by 44 coefficients of 8 components), and the
+       CI corners' 24 surfaces from 797.8 to 1085.3 MB. The sweep took 60.0 and 46.7 s on the former
+       grid and 62.3 and 74.3 s on the new one, model load included.
+     - low
+     - The body axis costs about 30% more sweep time than before, against twice for a uniform 0.05 V
+       grid, which still missed.
+     - The stage times that ``.ci/run`` prints.

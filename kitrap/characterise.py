@@ -1,9 +1,10 @@
 """Delay, transition, pin capacitance and leakage of leaf cells, from deck templates."""
 
+import math
 import re
 import string
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import kit, ngspice
@@ -14,9 +15,15 @@ from .results import Arc, Cell, Leakage, Pin, Table
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 SUPPLIES = {"vgnd": "vgnd", "vnb": "vgnd", "vpwr": "vpwr", "vpb": "vpwr"}
 START = 0.1e-9
-SETTLE = 10e-9
+SETTLE = 10e-9               # window past the ramp before an output's delay and transition are known
 STEP = 5e-12
 SETTLED_SHARE = 0.1          # the output must end within 10% of its rail
+WINDOW_TRANSITIONS = 8       # a table's window, in output transitions past its slowest output edge
+WINDOW_SLACK = 0.9           # a point's window may end this share of the way to its own
+RETRIES = 3                  # doublings of an unsettled point's window before the corner stops
+CROSSINGS = ("delay", "transition")
+SEARCH_STEPS = 12
+SEARCH_SHARE = 0.002         # the max_capacitance search stops within 0.2% of max_transition
 
 
 @dataclass
@@ -37,6 +44,8 @@ class CellSpec:
 class Grid:
     transition: list[float]          # ns
     load: list[float]                # pF
+    max_transition: float            # ns
+    load_limit: float                # pF, upper end of the max_capacitance search
 
 
 def load_cells(path: Path = Path("cells/cells.toml")) -> tuple[Grid, dict[str, CellSpec]]:
@@ -44,7 +53,7 @@ def load_cells(path: Path = Path("cells/cells.toml")) -> tuple[Grid, dict[str, C
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise KitrapError(f"cell list {path}: {error}") from None
-    grid = Grid([float(v) for v in data["grid"]["transition"]], [float(v) for v in data["grid"]["load"]])
+    grid = read_grid(data.get("grid"), path)
     specs = {}
     for entry in data["cell"]:
         spec = CellSpec(entry["name"], entry["source"], entry["footprint"], entry["output"],
@@ -55,6 +64,36 @@ def load_cells(path: Path = Path("cells/cells.toml")) -> tuple[Grid, dict[str, C
             raise NetlistError(f"cell {spec.name}: pins {missing} are not ports of its netlist")
         specs[spec.name] = spec
     return grid, specs
+
+
+def read_grid(entry, path) -> Grid:
+    where = f"cell list {path}: [grid]"
+    if not isinstance(entry, dict):
+        raise KitrapError(f"cell list {path}: no [grid] table")
+    try:
+        grid = Grid([float(v) for v in entry["transition"]], [float(v) for v in entry["load"]],
+                    float(entry["max_transition"]), float(entry["load_limit"]))
+    except KeyError as missing:
+        raise KitrapError(f"{where} has no {missing.args[0]}") from None
+    except (TypeError, ValueError) as error:
+        raise KitrapError(f"{where}: {error}") from None
+    for name in ("transition", "load"):
+        index = getattr(grid, name)
+        if len(index) < 2 or index[0] <= 0 or any(later <= earlier for earlier, later in zip(index, index[1:])):
+            raise KitrapError(f"{where} {name} must be two or more positive values in increasing order")
+    if not grid.max_transition > 0 or not grid.load_limit > grid.load[0]:
+        raise KitrapError(f"{where} needs a positive max_transition and a load_limit above the first load")
+    return grid
+
+
+def cell_grid(grid: Grid, max_capacitance: float) -> Grid:
+    """The cell's own load index, geometric from the grid's first load to its max_capacitance, with as many
+    points as the grid's."""
+    first, count = grid.load[0], len(grid.load)
+    if not max_capacitance > first:
+        raise MeasureError(f"max_capacitance {max_capacitance:g} pF is not above the first load {first:g} pF")
+    ratio = (max_capacitance / first) ** (1 / (count - 1))
+    return replace(grid, load=[first * ratio ** k for k in range(count - 1)] + [max_capacitance])
 
 
 # netlists
@@ -140,13 +179,35 @@ def write_deck(path: Path, text: str) -> Path:
 
 
 # engines
-def run_deck(deck: Path, points: list[dict], engine: str, tables=None) -> list[dict]:
-    """Run one deck at many parameter sets with our solver or with ngspice."""
+def run_deck(deck: Path, points: list[dict], engine: str, tables=None, may_fail=()) -> list[dict]:
+    """Run one deck at many parameter sets with our solver or with ngspice; only the measures of may_fail
+    can come back as None."""
     if engine == "ngspice":
-        return ngspice.run_points(deck, points)
+        return ngspice.run_points(deck, points, may_fail=may_fail)
     if engine != "kitrap":
         raise KitrapError(f"unknown engine {engine}")
-    return solve_deck(deck, points, tables)[1]
+    return solve_points(deck, points, tables, may_fail)
+
+
+def solve_points(deck: Path, points: list[dict], tables, may_fail=()) -> list[dict]:
+    """Our solver, one batch for each run length, since the members of a batch share one time grid."""
+    from .solver import simulate
+    from .spice import flatten, parse_file
+    from .spice.measure import require_measures
+
+    parsed = parse_file(deck)
+    circuits = [flatten(parsed, params=point) for point in points]
+    batches: dict[float | None, list[int]] = {}
+    for member, circuit in enumerate(circuits):
+        batches.setdefault(circuit.tran.tstop if circuit.tran else None, []).append(member)
+    results: list[dict] = [{}] * len(points)
+    for members in batches.values():
+        _, found = simulate([circuits[member] for member in members], tables, name=str(deck))
+        for member, result in zip(members, found):
+            results[member] = result
+    required = [{name: value for name, value in result.items() if name not in may_fail} for result in results]
+    require_measures(deck, points, required)
+    return results
 
 
 def solve_deck(deck: Path, points: list[dict], tables, why: str = ""):
@@ -199,8 +260,26 @@ def arc_params(spec: CellSpec, grid: Grid, point: ArcPoint, transition=None, loa
     return params
 
 
+def slowest_points(spec: CellSpec, grid: Grid, column: int) -> list[ArcPoint]:
+    """Every arc and side state at the grid's slowest slew and at one load position."""
+    row = len(grid.transition) - 1
+    return [point for point in arc_points(spec, grid) if point.row == row and point.column == column]
+
+
+# windows
+def first_window(slew_ns: float) -> float:
+    """The ramp and SETTLE, for an output whose delay and transition are not known yet."""
+    return START + slew_ns * 1e-9 / 0.6 + SETTLE
+
+
+def table_window(slew_ns: float, delay_ns: float, transition_ns: float) -> float:
+    """WINDOW_TRANSITIONS output transitions past the output's 50% point, and never before the ramp ends."""
+    ramp = slew_ns * 1e-9 / 0.6
+    return START + max(ramp, ramp / 2 + (delay_ns + WINDOW_TRANSITIONS * transition_ns) * 1e-9)
+
+
 def arc_tstop(grid: Grid) -> float:
-    return START + max(grid.transition) * 1e-9 / 0.6 + SETTLE
+    return first_window(max(grid.transition))
 
 
 def arc_deck(spec: CellSpec, corner, netlist: Path, grid: Grid, folder: Path) -> Path:
@@ -208,7 +287,7 @@ def arc_deck(spec: CellSpec, corner, netlist: Path, grid: Grid, folder: Path) ->
     text = fill("arc.sp", **deck_fields(spec, corner, netlist, f"kitrap {spec.name} delay and transition "
                                          f"at {corner.name}"),
                 slew=f"{grid.transition[0] * 1e-9:g}", load=f"{grid.load[0] * 1e-12:g}",
-                levels=levels, inputs=inputs, tstop=f"{arc_tstop(grid):g}")
+                levels=levels, inputs=inputs, window=f"{arc_tstop(grid):g}")
     return write_deck(folder / f"{spec.name}.arc.sp", text)
 
 
@@ -223,11 +302,94 @@ def arc_figures(result: dict, point: ArcPoint, vdd: float, where: str) -> tuple[
     return delay * 1e9, abs(transition) * 1e9
 
 
-def internal_energy_pj(result: dict, output_rises: bool, vdd: float, load_pf: float, tstop: float) -> float:
-    """Energy from VPWR less its leakage over the run and, on a rising output, the load's C V^2."""
+def settled(result: dict, point: ArcPoint, vdd: float) -> bool:
+    """The output crossed, and ended its window within SETTLED_SHARE of its rail."""
+    if any(result[name] is None for name in CROSSINGS):
+        return False
+    rail = vdd if point.output_rises else 0.0
+    return abs(result["settled"] - rail) <= SETTLED_SHARE * vdd
+
+
+def longer_window(result: dict, point: ArcPoint, params: dict, vdd: float, energy: bool) -> float | None:
+    """None when the point's window was long enough, else the window to run it again in: twice as long and,
+    where energy counts, WINDOW_TRANSITIONS past its own output edge. A rising output's supply charge
+    falls short by the load times its distance from the rail, so an output within 10% of its rail can
+    leave the energy of a large load several times wrong."""
+    window = params["window"]
+    needed = 0.0
+    if energy and all(result[name] is not None for name in CROSSINGS):
+        needed = table_window(params["slew"] * 1e9, result["delay"] * 1e9, abs(result["transition"]) * 1e9)
+    if settled(result, point, vdd) and window >= WINDOW_SLACK * needed:
+        return None
+    return max(2 * window, needed)
+
+
+def point_text(point: ArcPoint, params: dict) -> str:
+    edge = "rising" if point.input_rises else "falling"
+    side = " ".join(f"{pin}={int(level)}" for pin, level in point.side) or "no side inputs"
+    return f"{point.pin} {edge} ({side}), slew {params['slew'] * 1e9:g} ns, load {params['load'] * 1e12:g} pF"
+
+
+def settled_runs(deck: Path, points: list[ArcPoint], params: list[dict], vdd: float, engine: str, tables,
+                 where: str, energy: bool = False) -> tuple[list[dict], list[dict]]:
+    """Each point in the window of its parameters. The points whose window was too short run again in a
+    longer one, up to RETRIES times, and then the corner stops. Returns the results and the parameters
+    with the window each point settled in."""
+    params = [dict(entry) for entry in params]
+    results: list[dict] = [{}] * len(points)
+    waiting = list(range(len(points)))
+    for attempt in range(RETRIES + 1):
+        found = run_deck(deck, [params[member] for member in waiting], engine, tables, CROSSINGS) if waiting else []
+        longer = {}
+        for member, result in zip(waiting, found):
+            results[member] = result
+            window = longer_window(result, points[member], params[member], vdd, energy)
+            if window is not None:
+                longer[member] = window
+        if not longer:
+            return results, params
+        if attempt == RETRIES:
+            break
+        waiting = list(longer)
+        for member, window in longer.items():
+            params[member] = {**params[member], "window": window}
+    member = next(iter(longer))
+    raise MeasureError(f"{where}: output has not settled for {point_text(points[member], params[member])}: it "
+                       f"ended at {results[member]['settled']:.3f} V in a window of "
+                       f"{params[member]['window'] * 1e9:g} ns, after {RETRIES} lengthenings")
+
+
+def table_windows(spec: CellSpec, corner, deck: Path, grid: Grid, engine: str, tables, where: str) -> dict:
+    """(pin, output rises) -> window of that table, from its slowest point at every side state."""
+    points = slowest_points(spec, grid, len(grid.load) - 1)
+    slew = grid.transition[-1]
+    params = [{**arc_params(spec, grid, point), "window": first_window(slew)} for point in points]
+    results, _ = settled_runs(deck, points, params, corner.vdd, engine, tables, where)
+    windows: dict[tuple, float] = {}
+    for point, result in zip(points, results):
+        delay, transition = arc_figures(result, point, corner.vdd, where)
+        key = (point.pin, point.output_rises)
+        windows[key] = max(windows.get(key, 0.0), table_window(slew, delay, transition))
+    return windows
+
+
+def arc_runs(spec: CellSpec, corner, deck: Path, grid: Grid, engine: str, tables, where: str):
+    """Every point of every table in its table's window; returns the points, results and windows."""
+    windows = table_windows(spec, corner, deck, grid, engine, tables, where)
+    points = arc_points(spec, grid)
+    params = [{**arc_params(spec, grid, point), "window": windows[(point.pin, point.output_rises)]}
+              for point in points]
+    results, params = settled_runs(deck, points, params, corner.vdd, engine, tables, where, energy=True)
+    return points, results, [entry["window"] for entry in params]
+
+
+def internal_energy_pj(result: dict, output_rises: bool, vdd: float, load_pf: float, window: float) -> float:
+    """Energy from VPWR over the window less its leakage and, on a rising output, the load's charge times
+    VPWR. That charge is C V at the output's end rather than C VPWR, so the tail of the load's charge that
+    a window cuts off counts on neither side."""
     supplied = -result["supply_charge"] * vdd
-    leaked = -result["idle"] * vdd * tstop
-    load = load_pf * 1e-12 * vdd * vdd if output_rises else 0.0
+    leaked = -result["idle"] * vdd * window
+    load = load_pf * 1e-12 * result["settled"] * vdd if output_rises else 0.0
     return (supplied - leaked - load) * 1e12
 
 
@@ -238,17 +400,16 @@ def worst_side(entries: list[tuple[float, float, tuple]]) -> tuple[float, float,
     return max(entries, key=lambda entry: entry[0])
 
 
-def arc_tables(spec: CellSpec, grid: Grid, points: list[ArcPoint], results: list[dict], vdd: float,
-               where: str) -> list[Arc]:
+def arc_tables(spec: CellSpec, grid: Grid, points: list[ArcPoint], results: list[dict], windows: list[float],
+               vdd: float, where: str) -> list[Arc]:
     collected: dict[tuple, list] = {}
     energies: dict[tuple, float] = {}
-    tstop = arc_tstop(grid)
-    for point, result in zip(points, results):
+    for point, result, window in zip(points, results, windows, strict=True):
         delay, transition = arc_figures(result, point, vdd, where)
         key = (point.pin, point.output_rises, point.row, point.column)
         collected.setdefault(key, []).append((delay, transition, point.side))
         energies[key + (point.side,)] = internal_energy_pj(result, point.output_rises, vdd,
-                                                           grid.load[point.column], tstop)
+                                                           grid.load[point.column], window)
     arcs = []
     for pin in spec.inputs:
         arc = Arc(related_pin=pin, timing_sense=spec.function.sense(pin))
@@ -270,6 +431,64 @@ def arc_tables(spec: CellSpec, grid: Grid, points: list[ArcPoint], results: list
                 arc.cell_fall, arc.fall_transition, arc.fall_power = tables
         arcs.append(arc)
     return arcs
+
+
+# max_capacitance
+def positive(value) -> bool:
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+
+
+def excess(transition_at, load: float, target: float, where: str) -> float:
+    value = transition_at(load)
+    if not positive(value):
+        raise MeasureError(f"{where}: output transition {value!r} ns at {load:g} pF is not a positive number")
+    return value - target
+
+
+def search_load(transition_at, ends: tuple[float, float], target: float, where: str) -> float:
+    """The load between the two ends at which transition_at(load), in ns, comes within SEARCH_SHARE of
+    target: regula falsi with the Illinois step, at most SEARCH_STEPS runs past the ends."""
+    for value in (*ends, target):
+        if not positive(value):
+            raise MeasureError(f"{where}: max_capacitance search given {value!r}, not a positive number")
+    (low, high), tolerance = ends, SEARCH_SHARE * target
+    low_excess, high_excess = (excess(transition_at, load, target, where) for load in ends)
+    for load, gap in ((low, low_excess), (high, high_excess)):
+        if abs(gap) <= tolerance:
+            return load
+    if low_excess * high_excess > 0:
+        raise MeasureError(f"{where}: output transitions of {low_excess + target:.4g} ns at {low:g} pF and "
+                           f"{high_excess + target:.4g} ns at {high:g} pF do not bracket max_transition "
+                           f"{target:g} ns")
+
+    for _ in range(SEARCH_STEPS):
+        load = high - high_excess * (high - low) / (high_excess - low_excess)
+        gap = excess(transition_at, load, target, where)
+        if abs(gap) <= tolerance:
+            return load
+        if gap * high_excess < 0:
+            low, low_excess = high, high_excess
+        else:
+            low_excess /= 2
+        high, high_excess = load, gap
+    raise MeasureError(f"{where}: max_capacitance search came no closer than {high_excess + target:.4g} ns "
+                       f"to {target:g} ns in {SEARCH_STEPS} steps")
+
+
+def measure_max_capacitance(spec: CellSpec, corner, netlist: Path, grid: Grid, engine: str, tables,
+                            folder: Path) -> float:
+    """The load at which the slowest arc and side state reach max_transition at the grid's slowest slew."""
+    where = f"{spec.name} at {corner.name}"
+    deck = arc_deck(spec, corner, netlist, grid, folder)
+    points = slowest_points(spec, grid, 0)
+    window = first_window(grid.transition[-1])
+
+    def transition_at(load: float) -> float:
+        params = [{**arc_params(spec, grid, point, load=load), "window": window} for point in points]
+        results, _ = settled_runs(deck, points, params, corner.vdd, engine, tables, where)
+        return max(arc_figures(result, point, corner.vdd, where)[1] for point, result in zip(points, results))
+
+    return search_load(transition_at, (grid.load[0], grid.load_limit), grid.max_transition, where)
 
 
 # pin capacitance
@@ -310,28 +529,55 @@ def capacitance_pf(charge: float, rises: bool, vdd: float, where: str) -> float:
 
 
 # leakage
-def leakage_deck(spec: CellSpec, corner, netlist: Path, folder: Path) -> Path:
+def sweep_gmin(deck: Path = DECKS / "table_sweep.sp") -> float:
+    """The gmin on the option line of the table sweep."""
+    try:
+        text = deck.read_text()
+    except OSError as error:
+        raise KitrapError(f"sweep deck {deck}: {error.strerror}") from None
+    lines = [line for line in text.splitlines() if re.match(r"\s*\.options?\s", line, re.IGNORECASE)]
+    values = [match.group(1) for line in lines
+              for match in re.finditer(r"\bgmin\s*=\s*(\S+)", line, re.IGNORECASE)]
+    if len(values) != 1:
+        raise KitrapError(f"sweep deck {deck}: its option lines set gmin {len(values)} times, not once")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise KitrapError(f"sweep deck {deck}: gmin={values[0]} is not a plain number") from None
+    if not value > 0:
+        raise KitrapError(f"sweep deck {deck}: gmin={values[0]} is not positive")
+    return value
+
+
+# The tables carry the sweep's gmin in their junction currents, so the leakage and playback decks and our
+# solver take their gmin from the sweep deck, whose hash is part of the table cache key.
+GMIN = sweep_gmin()
+
+
+def leakage_deck(spec: CellSpec, corner, netlist: Path, folder: Path, gmin: float = GMIN) -> Path:
     levels, inputs = level_sources(spec.inputs)
     text = fill("leakage.sp", **deck_fields(spec, corner, netlist, f"kitrap {spec.name} leakage at {corner.name}"),
-                levels=levels, inputs=inputs, tstop="1e-09")
+                levels=levels, inputs=inputs, tstop="1e-09", gmin=f"{gmin!r}")
     return write_deck(folder / f"{spec.name}.leakage.sp", text)
 
 
 def leakage_nw(supply: float, vdd: float, where: str) -> float:
     value = -supply * vdd * 1e9
     if value < 0:
-        raise MeasureError(f"{where}: supply current {supply:.4g} A flows back into VPWR")
+        raise MeasureError(f"{where}: leakage current {supply:.4g} A flows the wrong way through the supplies")
     return value
 
 
 def characterise_cell(spec: CellSpec, corner, netlist: Path, grid: Grid, engine: str, tables,
-                      folder: Path) -> Cell:
+                      folder: Path, max_capacitance: float | None = None) -> Cell:
+    """Given a max_capacitance, the tables take the cell's own load index up to it and the output pin
+    carries it; without one, they take the grid's loads. Pin capacitance keeps the grid's loads."""
     where = f"{spec.name} at {corner.name}"
 
-    points = arc_points(spec, grid)
-    deck = arc_deck(spec, corner, netlist, grid, folder)
-    results = run_deck(deck, [arc_params(spec, grid, point) for point in points], engine, tables)
-    arcs = arc_tables(spec, grid, points, results, corner.vdd, where)
+    own = grid if max_capacitance is None else cell_grid(grid, max_capacitance)
+    deck = arc_deck(spec, corner, netlist, own, folder)
+    points, results, windows = arc_runs(spec, corner, deck, own, engine, tables, where)
+    arcs = arc_tables(spec, own, points, results, windows, corner.vdd, where)
 
     pins = []
     for pin in spec.inputs:
@@ -342,7 +588,7 @@ def characterise_cell(spec: CellSpec, corner, netlist: Path, grid: Grid, engine:
         fall = max(capacitance_pf(r["charge"], False, corner.vdd, where)
                    for (_, up), r in zip(cases, results) if not up)
         pins.append(Pin(pin, "input", capacitance=max(rise, fall), rise_capacitance=rise, fall_capacitance=fall))
-    pins.append(Pin(spec.output, "output", function=spec.function.text, max_capacitance=max(grid.load),
+    pins.append(Pin(spec.output, "output", function=spec.function.text, max_capacitance=max_capacitance,
                     arcs=arcs))
 
     deck = leakage_deck(spec, corner, netlist, folder)

@@ -7,7 +7,8 @@ from pathlib import Path
 
 from . import corners as corner_files
 from . import traps
-from .characterise import CellSpec, Grid, cell_deck, cell_text, characterise_cell, load_cells
+from .characterise import (CellSpec, Grid, cell_deck, cell_text, characterise_cell, load_cells,
+                           measure_max_capacitance)
 from .errors import CornerError, KitrapError
 from .results import Library
 
@@ -89,9 +90,11 @@ def run_job(job: Job, grid: Grid, engine: str, build: Path, log=None) -> Library
     cells = []
     for spec in job.cells:
         print(f"  {job.corner.name} {spec.name}", file=log, flush=True)
-        cells.append(characterise_cell(spec, job.corner, netlists[spec.name], grid, engine, tables, folder))
+        netlist = netlists[spec.name]
+        limit = measure_max_capacitance(spec, job.corner, netlist, grid, engine, tables, folder)
+        cells.append(characterise_cell(spec, job.corner, netlist, grid, engine, tables, folder, limit))
     return Library(f"kitrap_{job.configuration}_{job.corner.name}", job.corner.process, job.corner.vdd,
-                   job.corner.temp, cells)
+                   job.corner.temp, cells, default_max_transition=grid.max_transition)
 
 
 def library_path(configuration: str, corner: str, build: Path) -> Path:

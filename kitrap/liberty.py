@@ -47,6 +47,13 @@ def number(value, where: str) -> str:
     return "0" if text == "-0" else text
 
 
+def positive_number(value, where: str) -> str:
+    text = number(value, where)
+    if not value > 0:
+        raise TableError(f"{where}: value {text} is not positive")
+    return text
+
+
 def quoted(text: str) -> str:
     return '"' + text.replace("\\", "\\\\").replace('"', '\\"') + '"'
 
@@ -173,6 +180,9 @@ def _write_header(out: _Writer, library: Library, corner: str):
         out.attribute(f"slew_lower_threshold_pct_{edge}", "20")
         out.attribute(f"slew_upper_threshold_pct_{edge}", "80")
     out.attribute("slew_derate_from_library", "1")
+    if library.default_max_transition is not None:
+        out.attribute("default_max_transition", positive_number(library.default_max_transition,
+                                                                f"{where} default_max_transition"))
     out.line()
 
     out.attribute("nom_process", "1")
@@ -279,7 +289,7 @@ def _write_pin(out: _Writer, cell: Cell, pin: Pin):
     if pin.function:
         out.attribute("function", quoted(pin.function))
     if pin.max_capacitance is not None:
-        out.attribute("max_capacitance", number(pin.max_capacitance, f"{where} max_capacitance"))
+        out.attribute("max_capacitance", positive_number(pin.max_capacitance, f"{where} max_capacitance"))
     out.attribute("related_power_pin", '"VPWR"')
     out.attribute("related_ground_pin", '"VGND"')
     arcs = [(arc, f"{where} arc {index} ({arc.related_pin} {arc.timing_type})")

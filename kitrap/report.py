@@ -137,7 +137,7 @@ def _table_entries(corner, cell, pin, figure, ours, reference, unit, where) -> l
 def compare_corners(corner_file: Path, build: Path, cell_file: Path = Path("cells/cells.toml"),
                     log=None) -> list[Entry]:
     from .characterise import characterise_cell
-    from .flow import check_characterised, corner_tables, netlist_path, plan
+    from .flow import check_characterised, corner_tables, library_path, netlist_path, plan
 
     grid, jobs = plan(corner_file, cell_file)
     check_characterised(corner_file, jobs, build)
@@ -148,17 +148,34 @@ def compare_corners(corner_file: Path, build: Path, cell_file: Path = Path("cell
             continue
         netlists = {spec.name: netlist_path(job.corner.name, spec.name, build) for spec in specs}
         tables = corner_tables(list(netlists.values()), job.corner, build)
+        library = library_path(job.configuration, job.corner.name, build)
         for spec in specs:
             print(f"  {job.corner.name} {spec.name}", file=log or sys.stdout, flush=True)
+            limit = written_max_capacitance(library, spec)
             cells = [characterise_cell(spec, job.corner, netlists[spec.name], grid, engine,
                                        tables if engine == "kitrap" else None,
-                                       build / "compare" / engine / job.corner.name)
+                                       build / "compare" / engine / job.corner.name, limit)
                      for engine in ENGINES]
             entries += compare_cells(job.corner.name, *cells)
             done.add((job.corner.name, spec.name))
     if not entries:
         raise KitrapError(f"{corner_file}: no cell to compare")
     return entries
+
+
+def written_max_capacitance(library: Path, spec) -> float:
+    """The load grid of a cell ends at the max_capacitance that characterise wrote, so both engines
+    run the written grid."""
+    from .libread import read
+    try:
+        pin = read(library).one("cell", spec.name).one("pin", spec.output)
+        value = float(pin.attributes["max_capacitance"])
+    except (KitrapError, KeyError, ValueError) as error:
+        raise KitrapError(f"{library}: no readable max_capacitance on {spec.name} pin {spec.output} "
+                          f"({error})") from None
+    if not value > 0:
+        raise KitrapError(f"{library}: max_capacitance of {spec.name} is {value}")
+    return value
 
 
 # outputs

@@ -66,3 +66,4 @@ class Library:
     temp: float
     cells: list[Cell]
     generator: str = ""                  # command line that wrote it
+    default_max_transition: float | None = None   # ns

@@ -4,11 +4,11 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from .characterise import GMIN
 from .errors import SolverError, TableError
 from .spice.measure import evaluate as evaluate_measures
 from .tables import Instance
 
-GMIN = 1e-15
 VNTOL = 1e-6
 ABSTOL = 1e-12
 RELTOL = 1e-3

@@ -16,10 +16,11 @@ import numpy as np
 from .errors import KitrapError, TableError
 
 DECK = Path(__file__).resolve().parent.parent / "decks" / "table_sweep.sp"
-FORMAT = 8
+FORMAT = 9
 
-# Grid spacing in Vgs (V), in u of the drain map below and in Vbs (V). The playback check sets these.
-SPACING = (0.05, 0.003, 0.1)
+# Grid spacing in Vgs (V), in u of the drain map and in w of the body map below. The playback check
+# sets these.
+SPACING = (0.05, 0.003, 0.025)
 
 # Currents go through asinh(i / I0). Below I0 the map is linear, so the reverse junction and
 # gmin currents of an off device cross zero smoothly, and above it the map is logarithmic, so a
@@ -97,12 +98,12 @@ class Axis:
         return f"{self.start!r} {self.stop + 0.25 * self.step!r} {self.step!r}"
 
 
-# Reach of the sweeps past the supply (V). An output that overshoots its rail puts a pfet's body
-# above its reversed source, so the body axis runs forward. A deck that goes further stops with the
-# range error.
+# Reach of the sweeps past the supply (V). An output that overshoots its rail, or a floating node
+# that its gates couple above VPWR, puts a pfet's body above its reversed source, so the body axis
+# runs forward. A deck that goes further stops with the range error.
 GATE_REACH = 0.6
-DRAIN_REACH = 0.5
-BODY_FORWARD = 0.45
+DRAIN_REACH = 0.7
+BODY_FORWARD = 0.6
 
 
 # The drain axis is uniform in u, with Vds = SCALE * (exp(u / SCALE) - 1), so a step of u is a step
@@ -124,11 +125,48 @@ def drain_position(vds):
     return SCALE * np.log1p(vds / SCALE)
 
 
+# The body axis is uniform in w, which is 0 at BODY_FORWARD and negative below it. A step of w is a
+# step of Vbs at the forward end and BODY_RATIO times that from about BODY_LENGTH below it. Near the
+# forward end at ff, -40 C, the junctions of a device without junction area draw tens of uA, and the
+# drop that the grid keeps bends within tens of mV.
+BODY_RATIO = 4.0
+BODY_LENGTH = 0.25
+
+
+def _below_forward(vbs):
+    # beyond the forward end the map is only needed to tell that a point lies outside
+    return np.maximum(BODY_FORWARD - np.asarray(vbs, dtype=float), -BODY_LENGTH)
+
+
+def body_position(vbs):
+    below = _below_forward(vbs)
+    return -(below / BODY_RATIO - (1.0 - 1.0 / BODY_RATIO) * BODY_LENGTH * np.expm1(-below / BODY_LENGTH))
+
+
+def body_slope(vbs):
+    """dw/dVbs at a body bias in volts."""
+    return 1.0 / BODY_RATIO + (1.0 - 1.0 / BODY_RATIO) * np.exp(-_below_forward(vbs) / BODY_LENGTH)
+
+
+def body_volts(w):
+    """Inverse of body_position, by Newton steps from the coarse end's straight line."""
+    w = np.asarray(w, dtype=float)
+    vbs = BODY_FORWARD + BODY_RATIO * (w + (1.0 - 1.0 / BODY_RATIO) * BODY_LENGTH)
+    vbs = np.minimum(vbs, BODY_FORWARD + BODY_LENGTH)
+    for _ in range(60):
+        change = (body_position(vbs) - w) / body_slope(vbs)
+        vbs = vbs - change
+        if np.all(np.abs(change) < 1e-15):
+            break
+    return vbs
+
+
 def grid_axes(vdd_max: float, spacing=SPACING) -> tuple[Axis, Axis, Axis]:
-    """Gate and body axes in volts; the drain axis in u (see drain_volts)."""
+    """The gate axis in volts, the drain axis in u (see drain_volts) and the body axis in w (see
+    body_volts)."""
     return (Axis.spanning(-(vdd_max + GATE_REACH), vdd_max + GATE_REACH, spacing[0]),
             Axis.spanning(0.0, float(drain_position(vdd_max + DRAIN_REACH)), spacing[1]),
-            Axis.spanning(-(vdd_max + DRAIN_REACH), BODY_FORWARD, spacing[2]))
+            Axis.spanning(float(body_position(-(vdd_max + DRAIN_REACH))), 0.0, spacing[2]))
 
 
 # Not-a-knot cubic splines on a uniform grid
@@ -249,9 +287,10 @@ class Surface:
         self.junction = junction
 
     def mapped(self, points: np.ndarray) -> np.ndarray:
-        """(Vgs, Vds, Vbs) to the spline's (Vgs, u, Vbs)."""
+        """(Vgs, Vds, Vbs) to the spline's (Vgs, u, w)."""
         mapped = np.array(points, dtype=float)
         mapped[:, 1] = drain_position(mapped[:, 1])
+        mapped[:, 2] = body_position(mapped[:, 2])
         return mapped
 
     def outside(self, points: np.ndarray) -> np.ndarray:
@@ -262,6 +301,7 @@ class Surface:
         mapped = self.mapped(points)
         parts = self.spline.evaluate(mapped)
         parts[:, 2, :] /= drain_slope(mapped[:, 1])[:, None]
+        parts[:, 3, :] *= body_slope(points[:, 2])[:, None]
         count = len(points)
         vds = points[:, 1]
         decay = np.exp(-vds / self.thermal_voltage)
@@ -393,7 +433,8 @@ class DeviceTable:
             f"{self.instance.describe()} at {self.process} {self.temp:g} C: bias outside the table "
             f"(Vd = {d:.4f} V, Vg = {g:.4f} V, Vs = {s:.4f} V, Vb = {b:.4f} V; the table covers "
             f"|Vgs| <= {spline.high[0]:.2f} V, |Vds| <= {float(drain_volts(spline.high[1])):.2f} V and "
-            f"Vbs from {spline.low[2]:.2f} to {spline.high[2]:.2f} V in the n frame)")
+            f"Vbs from {float(body_volts(spline.low[2])):.2f} to {float(body_volts(spline.high[2])):.2f} V "
+            f"in the n frame)")
 
 
 # Cache
@@ -466,7 +507,8 @@ def cache_key(instance: Instance, process: str, temp: float, vdd_max: float, spa
     fields = {"instance": asdict(instance), "process": process.lower(), "temp": float(temp),
               "vdd_max": float(vdd_max), "spacing": [float(x) for x in spacing], "models": digest,
               "format": FORMAT, "i0": I0, "near": NEAR,
-              "reach": [GATE_REACH, DRAIN_REACH, BODY_FORWARD], "sweep": sweep_digest()}
+              "reach": [GATE_REACH, DRAIN_REACH, BODY_FORWARD], "body_map": [BODY_RATIO, BODY_LENGTH],
+              "sweep": sweep_digest()}
     return hashlib.sha256(json.dumps(fields, sort_keys=True).encode()).hexdigest()[:24]
 
 
@@ -602,10 +644,11 @@ def sweep_deck(instances, process, temp, vdd_max, spacing, models) -> str:
         body_vectors += body
 
     drain_stop = float(drain_volts(drain_axis.stop))
+    body_biases = body_volts(body_axis.points)
     gate_low = gate_axis.start - drain_stop - EDGE_MARGIN
     gate_sweep = Axis.spanning(gate_low, gate_axis.stop + EDGE_MARGIN, EDGE_STEP)
-    body_low = body_axis.start - drain_stop - EDGE_MARGIN
-    body_sweep = Axis.spanning(body_low, body_axis.stop + EDGE_MARGIN, EDGE_STEP)
+    body_low = float(body_biases[0]) - drain_stop - EDGE_MARGIN
+    body_sweep = Axis.spanning(body_low, float(body_biases[-1]) + EDGE_MARGIN, EDGE_STEP)
     near_start = float(drain_position(NEAR))
     near = Axis(near_start, float(drain_position(2 * NEAR)) - near_start, 2)
     template = string.Template(DECK.read_text())
@@ -614,7 +657,7 @@ def sweep_deck(instances, process, temp, vdd_max, spacing, models) -> str:
         devices="\n".join(devices), saved=" ".join(saved),
         gate_sweep=gate_sweep.sweep(), gate_vectors=" ".join(gate_vectors),
         body_sweep=body_sweep.sweep(), body_vectors=" ".join(body_vectors),
-        body_values=" ".join(f"{value!r}" for value in body_axis.points.tolist()),
+        body_values=" ".join(f"{value!r}" for value in body_biases.tolist()),
         grid_gate=gate_axis.sweep(), grid_drain=drain_axis.sweep(), near_drain=near.sweep(),
         grid_vectors=" ".join(grid_vectors), drain_map=f"{SCALE!r}*(exp(v(u)/{SCALE!r})-1)")
 
@@ -727,7 +770,8 @@ def assemble(instance: Instance, number: int, plots: dict, process, temp, vdd_ma
     _check_bias(grid_vector("v(g)"), gate_axis.points[:, None, None], "Vg", where)
     drain_biases = drain_volts(drain_axis.points)
     _check_bias(grid_vector("v(d)"), drain_biases[None, :, None], "Vd", where)
-    _check_bias(grid_vector("v(b)"), body_axis.points[None, None, :], "Vb", where)
+    body_biases = body_volts(body_axis.points)[None, None, :]
+    _check_bias(grid_vector("v(b)"), body_biases, "Vb", where)
 
     drain = polarity * grid_vector(f"i(vd{number})")
     gate = polarity * grid_vector(f"i(vg{number})")
@@ -748,7 +792,6 @@ def assemble(instance: Instance, number: int, plots: dict, process, temp, vdd_ma
     # so the grid keeps that drop, which is smooth, and the diodes are looked up at the terminal bias
     # plus the drop.
     junction = _junction_currents(plots["body"], prefix, where)
-    body_biases = body_axis.points[None, None, :]
     source_drop = internal["vbs"] - body_biases
     drain_drop = (internal["vbs"] - internal["vds"]) - (body_biases - drain_biases[None, :, None])
     ibs = _diode(junction, internal["vbs"], 0)
@@ -797,7 +840,7 @@ def _check_internal(internal, axes, where):
     """The device's own biases must follow the sweep in the n frame, within the drop on its resistors."""
     gate_axis, drain_axis, body_axis = axes
     expected = {"vgs": gate_axis.points[:, None, None], "vds": drain_volts(drain_axis.points)[None, :, None],
-                "vbs": body_axis.points[None, None, :]}
+                "vbs": body_volts(body_axis.points)[None, None, :]}
     for name, values in internal.items():
         error = np.max(np.abs(values - expected[name]))
         if error > 0.5:

@@ -229,3 +229,35 @@ def test_compare_on_a_small_characterisation(tmp_path, monkeypatch):
     text = Path("cells.md").read_text()
     assert text.splitlines()[2].startswith(f"Made by `kitrap compare {corners} --build b --output cells.md`")
     assert "| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | A |" in text
+
+
+# the written load grid
+LIBRARY = """library (demo) {
+  cell (inv) {
+    pin (Y) {
+      direction : output;
+      max_capacitance : MAXCAP;
+    }
+  }
+}
+"""
+
+
+@pytest.mark.parametrize("text, message", [
+    ("0.1403", None),
+    ("", "no readable max_capacitance"),
+    ("0", "max_capacitance of inv is 0.0"),
+    ("0.1x", "no readable max_capacitance"),
+])
+def test_written_max_capacitance(tmp_path, text, message):
+    from kitrap.report import written_max_capacitance
+    from types import SimpleNamespace
+    path = tmp_path / "demo.lib"
+    body = LIBRARY.replace("MAXCAP", text) if text else LIBRARY.replace("      max_capacitance : MAXCAP;\n", "")
+    path.write_text(body)
+    spec = SimpleNamespace(name="inv", output="Y")
+    if message is None:
+        assert written_max_capacitance(path, spec) == pytest.approx(0.1403)
+    else:
+        with pytest.raises(KitrapError, match=message):
+            written_max_capacitance(path, spec)

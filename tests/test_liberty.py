@@ -105,6 +105,53 @@ def test_header():
     assert maps == {"VPWR": "1.8", "VGND": "0", "VPB": "1.8", "VNB": "0"}
 
 
+def test_default_max_transition_written_only_if_given():
+    library = sample.library()
+    assert written(library)["attributes"]["default_max_transition"] == "1.5"
+    library.default_max_transition = None
+    assert "default_max_transition" not in written(library)["attributes"]
+
+
+@pytest.mark.parametrize("value", [0.0, -1.5, math.nan])
+def test_bad_default_max_transition_is_named(value):
+    library = sample.library()
+    library.default_max_transition = value
+    with pytest.raises(TableError, match="library kitrap_cells_tt_025C_1v80 default_max_transition"):
+        liberty.format_library(library)
+
+
+@pytest.mark.parametrize("value", [0.0, -0.1813, math.inf])
+def test_bad_max_capacitance_is_named(value):
+    library = sample.library()
+    library.cells[1].pins[2].max_capacitance = value
+    with pytest.raises(TableError, match="cell kitrap_nand2_1 pin Y max_capacitance"):
+        liberty.format_library(library)
+
+
+def own_loads(cell, loads):
+    for arc in cell.pins[-1].arcs:
+        for name in liberty.DELAY_TABLES:
+            getattr(arc, name).index_2 = list(loads)
+    cell.pins[-1].max_capacitance = loads[-1]
+    return cell
+
+
+def test_each_cell_keeps_its_own_load_index(tmp_path):
+    inverter = own_loads(sample.inverter(), [0.0005, 0.0061, 0.0742])
+    nand = own_loads(sample.nand2(), [0.0005, 0.0049, 0.0481])
+    top = written(sample.library([inverter, nand]))
+    for cell, loads in ((inverter, "0.0742"), (nand, "0.0481")):
+        output = child(child(top, "cell", cell.name), "pin", "Y")
+        assert output["attributes"]["max_capacitance"] == loads
+        for timing in (item for item in output["groups"] if item["kind"] == "timing"):
+            for name in liberty.DELAY_TABLES:
+                group = child(timing, name)
+                assert group["name"] == "delay_4x3"
+                assert numbers(child(group, "index_2")["name"]) == cell.pins[-1].arcs[0].cell_rise.index_2
+    assert [item["name"] for item in top["groups"] if item["kind"] == "lu_table_template"] == ["delay_4x3"]
+    _opensta_reads_three_cells([inverter, nand, sample.flop()], tmp_path)
+
+
 def test_default_corner_name_from_operating_point():
     library = sample.library()
     assert liberty.corner_name(library) == "tt_025C_1v80"

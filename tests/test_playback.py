@@ -12,8 +12,8 @@ from kitrap.checks.playback import (EDGE_SHARE, Point, Report, Row, caller_point
 from kitrap.errors import KitrapError, MeasureError
 from kitrap.flow import plan, write_netlist
 from kitrap.ngspice import run_script
-from kitrap.tables import (SPACING, DeviceTable, Instance, _prefix, assemble, drain_position, grid_axes, read_raw,
-                           sweep_deck)
+from kitrap.tables import (BODY_FORWARD, DRAIN_REACH, SPACING, DeviceTable, Instance, _prefix, assemble, body_position,
+                           body_volts, drain_position, drain_volts, grid_axes, read_raw, sweep_deck)
 
 CASES = Path(__file__).parent / "cases" / "playback"
 
@@ -227,7 +227,7 @@ def test_small_drain_points_in_both_frames(instance):
     bodies = sorted({vb for _, _, vb, _ in found})
     assert len(bodies) == len(playback.SMALL_BODIES)
     for target, value in zip(playback.SMALL_BODIES, bodies):
-        assert abs(value - target) < body.step
+        assert abs(body_position(value) - body_position(target)) < body.step
     gates = sorted({vg for _, _, _, vg in found})
     for target, value in zip(playback.SMALL_GATES, gates):
         assert abs(value - target) < gate.step
@@ -238,7 +238,50 @@ def test_small_drain_points_sit_midway_in_the_first_intervals():
     highs = {max(abs(value) for value in (point.bias[0], point.bias[2])) for point in small_drain_points(NFET)}
     positions = sorted((float(drain_position(value)) - drain.start) / drain.step for value in highs)
     assert positions == pytest.approx([0.5, 1.5, 3.5, 6.5, 11.5])
-    assert sorted(round(1e4 * value) for value in highs) == [15, 45, 108, 207, 386]
+    assert sorted(round(1e4 * value) for value in highs) == [15, 46, 109, 208, 388]
+
+
+# Points near the edges of the reach
+
+def n_frame(point):
+    """(Vgs, Vds, Vbs) of a point, taken from its low side as the tables do."""
+    vd, vg, vs, vb = (point.instance.polarity * value for value in point.bias)
+    low = min(vd, vs)
+    return vg - low, max(vd, vs) - low, vb - low
+
+
+@pytest.mark.parametrize("instance", [NFET, PFET])
+@pytest.mark.parametrize("kind", ["current", "capacitance"])
+def test_points_reach_the_forward_body_and_drain_edges(instance, kind):
+    _, drain, body = grid_axes(1.98)
+    made = current_points if kind == "current" else capacitance_points
+    points = [n_frame(point) for point in made(instance, 1.98)]
+    last_body_step = BODY_FORWARD - float(body_volts(body.stop - body.step))
+    last_drain_step = 1.98 + DRAIN_REACH - float(drain_volts(drain.stop - drain.step))
+
+    forward = [bs for _, _, bs in points]
+    assert BODY_FORWARD - last_body_step < max(forward) < BODY_FORWARD
+    top = [ds for _, ds, _ in points]
+    assert 1.98 + DRAIN_REACH - last_drain_step < max(top) < 1.98 + DRAIN_REACH
+    # the top of the drain axis together with the body near its forward end
+    assert any(ds > 1.98 + DRAIN_REACH - last_drain_step and bs > BODY_FORWARD - last_body_step
+               for _, ds, bs in points)
+
+
+def test_forward_body_points_fill_every_interval_from_their_start():
+    _, _, body = grid_axes(1.98)
+    points = [point for point in current_points(NFET, 1.98) if point.label == "forward body"]
+    cells = {int((float(body_position(n_frame(point)[2])) - body.start) // body.step) for point in points}
+    first = int((float(body_position(playback.FORWARD_BODY_FROM)) - body.start) // body.step)
+    assert cells == set(range(first, body.count - 1))
+    assert len(points) == len(cells) * len({n_frame(point)[:2] for point in points})
+
+
+def test_forward_body_capacitance_points_cover_off_and_on():
+    points = [n_frame(point) for point in capacitance_points(PFET, 1.98) if point.label == "forward body"]
+    gates = sorted({round(gs, 6) for gs, _, _ in points})
+    assert gates[0] < -1.9 and gates[-1] > 1.98
+    assert min(bs for _, _, bs in points) > 0.45
 
 
 def test_edge_spans_every_moving_node():
@@ -467,12 +510,10 @@ def test_cgd_at_its_zero_crossing_against_ac(tmp_path):
                                        "1 kHz, 1 MHz and 100 MHz alike, and the table has 1.846 aF, so it misses by "
                                        "10.9 times the 2% bound")
 def test_small_vds_cgd_on_the_low_side_against_ac(tmp_path):
-    from kitrap.checks.playback import _middle_near, _terminals
     from kitrap.tables import build_tables
 
-    gate, drain, body = grid_axes(1.98)
-    bias = _terminals(PFET, _middle_near(gate, 0.5), _middle_near(drain, float(drain_position(0.002))),
-                      _middle_near(body, -1.0), flipped=True)
+    # the point midway in the grid intervals near Vgs 0.5 V, Vds 2 mV and Vbs -1.0 V of the grid it was found on
+    bias = (0.0, -0.52096, -0.0014992, 0.96617)
     models = kit.models_path()
     tables = build_tables([PFET], "ss", 100, cache=tmp_path / "tables", workers=1, models=models)
     points = [point for point in caller_points(PFET, [bias]) if point.kind == "capacitance"]

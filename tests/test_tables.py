@@ -11,9 +11,10 @@ from kitrap.checks.playback import CURRENT_BOUND, CURRENT_FLOOR
 from kitrap.errors import TableError
 from kitrap.ngspice import run_script
 import kitrap.tables as tables_module
-from kitrap.tables import (COMPONENTS, DRAIN_REACH, FORMAT, I0, SPACING, SWAP, Axis, DeviceTable, Instance, Spline,
-                           Surface, _junction_currents, _terminal_grad, build_tables, cache_key, drain_position,
-                           drain_slope, drain_volts, grid_axes, load_surface, model_digest, read_raw, save_surface)
+from kitrap.tables import (BODY_FORWARD, COMPONENTS, DRAIN_REACH, FORMAT, GATE_REACH, I0, SPACING, SWAP, Axis,
+                           DeviceTable, Instance, Spline, Surface, _junction_currents, _terminal_grad, body_position,
+                           body_slope, body_volts, build_tables, cache_key, drain_position, drain_slope, drain_volts,
+                           grid_axes, load_surface, model_digest, read_raw, save_surface)
 
 CASES = Path(__file__).parent / "cases"
 STUB_MODELS = CASES / "kit" / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -257,6 +258,14 @@ FF_VPWR = 1.95
 OVERSHOOT = 2.26                 # ff inverter output above its rail
 UNDERSHOOT = -(OVERSHOOT - FF_VPWR)
 
+# Peaks of kit cells in ngspice at 1.98 V: the hvt pfet of nand2_1 at ss, 25 C, the floating node of
+# dfxtp_1 at VPWR + 0.532 V (sf, 25 C) and the largest Vds of its hvt pfets, 2.585 V (ss, 25 C)
+VDD_MAX = 1.98
+NAND2_FORWARD_BODY = 0.4758
+FLOATING_NODE = VDD_MAX + 0.532
+FLOATING_DRAIN = 2.585
+HVT_PFET = Instance("sky130_fd_pr__pfet_01v8_hvt", 0.42, 0.15)
+
 
 @pytest.mark.parametrize("instance, bias", [
     # pass gate of an unselected cell storing 1
@@ -267,6 +276,11 @@ UNDERSHOOT = -(OVERSHOOT - FF_VPWR)
     *[(PFET, (OVERSHOOT, gate, FF_VPWR, FF_VPWR)) for gate in (0.0, 1.0, FF_VPWR)],
     *[(NFET, (UNDERSHOOT, gate, 0.0, 0.0)) for gate in (0.0, 1.0, FF_VPWR)],
     *[(PFET, (UNDERSHOOT, gate, FF_VPWR, FF_VPWR)) for gate in (0.0, 1.0, FF_VPWR)],
+    # stacked hvt pfet of nand2_1, its drain above the rail
+    (PFET, (VDD_MAX + NAND2_FORWARD_BODY, 0.0, VDD_MAX, VDD_MAX)),
+    # dfxtp_1's floating node as the source of its hvt pfets, with the gate low and high
+    *[(HVT_PFET, (FLOATING_NODE - FLOATING_DRAIN, gate, FLOATING_NODE, VDD_MAX)) for gate in (0.0, VDD_MAX)],
+    *[(HVT_PFET, (VDD_MAX, gate, FLOATING_NODE, VDD_MAX)) for gate in (0.0, VDD_MAX)],
 ])
 def test_read_and_overshoot_biases_lie_inside(instance, bias):
     table = fake_table(instance)
@@ -274,7 +288,7 @@ def test_read_and_overshoot_biases_lie_inside(instance, bias):
     assert not table.terminal(*bias, clamp=False)[4].any()
 
 
-@pytest.mark.parametrize("bias", [(3.0, 1.0, 0.0, 0.0), (0.5, 3.0, 0.0, 0.0), (0.5, 1.0, 0.0, 0.6),
+@pytest.mark.parametrize("bias", [(3.0, 1.0, 0.0, 0.0), (0.5, 3.0, 0.0, 0.0), (0.5, 1.0, 0.0, BODY_FORWARD + 0.05),
                                   (0.0, 1.0, 3.0, 0.0)])
 def test_lookup_outside_names_instance_and_bias(bias):
     table = fake_table(NFET)
@@ -284,6 +298,48 @@ def test_lookup_outside_names_instance_and_bias(bias):
     with pytest.raises(TableError, match=text):
         table.terminal(*bias, clamp=False)
     assert table.terminal(*bias)[4].all()
+
+
+# n-frame biases (Vgs, Vds, Vbs) with the source at 0 V, at the table's edge in each axis, and the way out
+EDGES = {
+    "gate high": ((VDD_MAX + GATE_REACH, 1.0, 0.0), (1, 0, 0)),
+    "gate low": ((-(VDD_MAX + GATE_REACH), 1.0, 0.0), (-1, 0, 0)),
+    "drain": ((1.0, VDD_MAX + DRAIN_REACH, 0.0), (0, 1, 0)),
+    "body forward": ((1.0, 1.0, BODY_FORWARD), (0, 0, 1)),
+    "body reverse": ((1.0, 1.0, -(VDD_MAX + DRAIN_REACH)), (0, 0, -1)),
+}
+EDGE_OFFSET = 0.002
+
+
+def edge_bias(instance, edge, offset):
+    edge_point, outward = EDGES[edge]
+    gs, ds, bs = (value + offset * direction for value, direction in zip(edge_point, outward))
+    return tuple(instance.polarity * value for value in (ds, gs, 0.0, bs))
+
+
+@pytest.mark.parametrize("instance", [NFET, PFET])
+@pytest.mark.parametrize("edge", sorted(EDGES))
+def test_bias_just_past_the_reach_fails_and_just_inside_passes(instance, edge):
+    table = fake_table(instance)
+    inside = edge_bias(instance, edge, -EDGE_OFFSET)
+    table.check(*inside)
+    assert not table.terminal(*inside, clamp=False)[4].any()
+
+    past = edge_bias(instance, edge, EDGE_OFFSET)
+    text = re.escape("Vd = {:.4f} V, Vg = {:.4f} V, Vs = {:.4f} V, Vb = {:.4f} V".format(*past))
+    with pytest.raises(TableError, match=f"{instance.model} w=.* at tt 25 C: bias outside the table.*{text}"):
+        table.check(*past)
+    with pytest.raises(TableError, match=text):
+        table.terminal(*past, clamp=False)
+    assert table.terminal(*past)[4].all()
+
+
+def test_range_error_states_the_reach_in_volts():
+    table = fake_table(NFET)
+    reach = (f"|Vgs| <= {VDD_MAX + GATE_REACH:.2f} V, |Vds| <= {VDD_MAX + DRAIN_REACH:.2f} V and Vbs from "
+             f"{-(VDD_MAX + DRAIN_REACH):.2f} to {BODY_FORWARD:.2f} V")
+    with pytest.raises(TableError, match=re.escape(reach)):
+        table.check(*edge_bias(NFET, "body forward", EDGE_OFFSET))
 
 
 def test_lookup_names_the_first_outside_point():
@@ -469,14 +525,46 @@ def test_drain_map_round_trip_and_slope():
     assert drain_volts(0.0) == 0.0 and drain_slope(0.0) == 1.0
 
 
-def test_drain_steps_start_near_3mv_and_end_near_50mv():
+def test_drain_steps_start_near_3mv_and_end_under_60mv():
     _, drain_axis, _ = grid_axes(1.98)
     volts = drain_volts(drain_axis.points)
     steps = np.diff(volts)
     assert volts[0] == 0.0 and abs(volts[-1] - (1.98 + DRAIN_REACH)) < 1e-9
     assert 2.9e-3 < steps[0] < 3.1e-3, steps[0]
-    assert 45e-3 < steps[-1] < 55e-3, steps[-1]
+    assert 45e-3 < steps[-1] < 60e-3, steps[-1]
     assert np.all(np.diff(steps) > 0)
+
+
+# Body axis map
+
+def test_body_map_round_trip_and_slope():
+    vbs = np.linspace(-(1.98 + DRAIN_REACH), BODY_FORWARD, 301)
+    assert np.allclose(body_volts(body_position(vbs)), vbs, rtol=0.0, atol=1e-12)
+    w = body_position(vbs)
+    assert np.allclose(body_position(body_volts(w)), w, rtol=0.0, atol=1e-12)
+    step = 1e-6
+    difference = (body_position(vbs + step) - body_position(vbs - step)) / (2 * step)
+    assert np.allclose(body_slope(vbs), difference, rtol=1e-8, atol=0.0)
+    assert body_position(BODY_FORWARD) == 0.0 and body_slope(BODY_FORWARD) == 1.0
+    assert np.all(np.diff(w) > 0)
+
+
+def test_body_steps_near_25mv_at_the_forward_end_and_under_100mv_in_reverse():
+    _, _, body_axis = grid_axes(1.98)
+    volts = body_volts(body_axis.points)
+    steps = np.diff(volts)
+    assert abs(volts[0] + 1.98 + DRAIN_REACH) < 1e-9 and abs(volts[-1] - BODY_FORWARD) < 1e-9
+    assert 24e-3 < steps[-1] < 26e-3, steps[-1]
+    assert 90e-3 < steps[0] < 100e-3, steps[0]
+    assert np.all(np.diff(steps) < 0)
+    # from the former forward reach of +0.45 V on, every step is under 36 mV
+    assert np.max(steps[volts[:-1] >= 0.45]) < 36e-3
+
+
+def test_body_map_tells_points_past_the_forward_end():
+    far = np.array([BODY_FORWARD + 0.001, BODY_FORWARD + 1.0, BODY_FORWARD + 100.0])
+    assert np.all(body_position(far) > 0.0)
+    assert np.all(np.isfinite(body_position(far))) and np.all(np.isfinite(body_slope(far)))
 
 
 # Ties at Vds = 0
@@ -552,14 +640,14 @@ def test_surface_reads_the_drain_axis_in_volts(junction_surface):
     assert list(junction_surface.outside(np.array([[0.5, top - 0.01, 0.0], [0.5, top + 0.01, 0.0]]))) == [False, True]
     _, charge, _, _ = junction_surface.terminal(SURFACE_POINTS)
     g, vds, b = SURFACE_POINTS.T
-    expected = surface_components(g, drain_position(vds), b)
+    expected = surface_components(g, drain_position(vds), body_position(b))
     assert np.allclose(charge[:, 1], expected[:, 3], rtol=1e-9, atol=0.0)
 
 
 def test_surface_looks_the_diodes_up_at_terminal_bias_plus_drop(junction_surface):
     current, _, _, _ = junction_surface.terminal(SURFACE_POINTS)
     g, vds, b = SURFACE_POINTS.T
-    parts = surface_components(g, drain_position(vds), b)
+    parts = surface_components(g, drain_position(vds), body_position(b))
     junction = junction_surface.junction
     ibs = I0 * np.sinh(junction.evaluate((b + parts[:, 6])[:, None])[:, 0, 0])
     ibd = I0 * np.sinh(junction.evaluate((b - vds + parts[:, 7])[:, None])[:, 0, 1])

@@ -11,9 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
+from ..characterise import GMIN
 from ..errors import KitrapError, MeasureError, TableError
 from ..spice.flatten import GROUND
-from ..tables import SPACING, Instance, build_tables, drain_position, drain_volts, grid_axes
+from ..tables import (SPACING, Instance, body_position, body_volts, build_tables, drain_position, drain_volts,
+                      grid_axes)
 
 DECK = Path(__file__).resolve().parent.parent.parent / "decks" / "table_playback.sp"
 
@@ -34,6 +36,9 @@ QUANTITIES = CURRENTS + ("cgg", "cgd")
 SMALL_DRAINS = (0.002, 0.005, 0.01, 0.02, 0.04)
 SMALL_BODIES = (-1.0, -0.5, 0.0, 0.2, 0.33)
 SMALL_GATES = (0.35, 0.5, 0.65, 0.8, 1.2)
+
+# Forward body points, n frame (V): every body interval from here to the forward end
+FORWARD_BODY_FROM = 0.3
 
 RECORDED_CELL = "kitrap_nand2_1"
 RECORDED_TIMES = 12
@@ -135,10 +140,10 @@ def _format(row: Row) -> str:
 
 # Points
 
-def _terminals(instance: Instance, gs: float, du: float, bs: float, flipped: bool = False) -> tuple:
-    """n-frame table coordinates (Vgs, u of the drain axis, Vbs) to (Vd, Vg, Vs, Vb), the low side of the
-    channel at 0 V."""
-    ds = float(drain_volts(du))
+def _terminals(instance: Instance, gs: float, du: float, bw: float, flipped: bool = False) -> tuple:
+    """n-frame table coordinates (Vgs, u of the drain axis, w of the body axis) to (Vd, Vg, Vs, Vb), the
+    low side of the channel at 0 V."""
+    ds, bs = float(drain_volts(du)), float(body_volts(bw))
     drain, source = (0.0, ds) if flipped else (ds, 0.0)
     return tuple(float(instance.polarity * value) for value in (drain, gs, source, bs))
 
@@ -160,11 +165,15 @@ def _first(axis) -> float:
     return axis.start + 0.25 * axis.step
 
 
+def _body_near(axis, vbs: float) -> float:
+    return _middle_near(axis, float(body_position(vbs)))
+
+
 def current_points(instance: Instance, vdd_max: float, spacing=SPACING, random=None) -> list[Point]:
     gate, drain, body = grid_axes(vdd_max, spacing)
     gates = [_middle(gate, cell) for cell in range(0, gate.count - 1, 8)]
     drains = [_middle(drain, cell) for cell in (0, 1, drain.count // 2, drain.count - 2)]
-    bodies = [_middle(body, cell) for cell in (0, body.count - 2)] + [_middle_near(body, -0.01)]
+    bodies = [_middle(body, cell) for cell in (0, body.count - 2)] + [_body_near(body, -0.01)]
     points = []
 
     def add(label, gs, ds, bs, flipped=False):
@@ -184,12 +193,17 @@ def current_points(instance: Instance, vdd_max: float, spacing=SPACING, random=N
             add("first interval Vds", gs, _first(drain), bs)
         for ds in drains:
             add("last interval Vbs", gs, ds, _last(body))
+    first_forward = int(np.floor((float(body_position(FORWARD_BODY_FROM)) - body.start) / body.step))
+    for gs in gates[::2]:
+        for ds in drains:
+            for cell in range(first_forward, body.count - 1):
+                add("forward body", gs, ds, _middle(body, cell))
     for gs in SMALL_GATES:
         for ds in SMALL_DRAINS:
             for bs in SMALL_BODIES:
                 for flipped in (False, True):
                     add("small Vds", _middle_near(gate, gs), _middle_near(drain, float(drain_position(ds))),
-                        _middle_near(body, bs), flipped)
+                        _body_near(body, bs), flipped)
     generator = random if random is not None else np.random.default_rng(SEED)
     for _ in range(RANDOM_CURRENTS):
         gs, ds, bs = _random_coordinates(generator, gate, drain, body)
@@ -204,13 +218,19 @@ def capacitance_points(instance: Instance, vdd_max: float, spacing=SPACING, rand
     def volts(value):
         return near(drain, float(drain_position(value)))
 
+    def near_bodies(*values):
+        return [_body_near(body, value) for value in values]
+
     regions = {
         "strong inversion": ([near(gate, vdd_max), _last(gate)], [_middle(drain, 0), volts(0.2)],
-                             [near(body, -0.01), near(body, -1.0)]),
+                             near_bodies(-0.01, -1.0)),
         "saturation": ([near(gate, 0.9), near(gate, 1.3)], [volts(1.2), volts(vdd_max), _last(drain)],
-                       [near(body, -0.01), near(body, -1.0), _last(body)]),
+                       near_bodies(-0.01, -1.0) + [_last(body)]),
         "off": ([_first(gate), near(gate, -vdd_max), near(gate, 0.1)], [volts(0.9), volts(vdd_max)],
-                [near(body, -0.01), near(body, -1.0)]),
+                near_bodies(-0.01, -1.0)),
+        "forward body": ([near(gate, -vdd_max), near(gate, 0.5), near(gate, vdd_max), _last(gate)],
+                         [_middle(drain, 0), volts(0.2), volts(vdd_max), _last(drain)],
+                         near_bodies(0.5) + [_last(body)]),
     }
     points = []
     for label, (gates, drains, bodies) in regions.items():
@@ -279,7 +299,7 @@ def reference_deck(instances, points, process, temp, models) -> str:
         lines.append("destroy all")
     template = string.Template(DECK.read_text())
     return template.substitute(models=str(models), process=process.lower(), temp=f"{float(temp):g}",
-                               devices="\n".join(devices), points="\n".join(lines))
+                               gmin=f"{GMIN!r}", devices="\n".join(devices), points="\n".join(lines))
 
 
 def quantities(point: Point) -> tuple:

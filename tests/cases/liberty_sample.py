@@ -80,4 +80,4 @@ def flop(name="kitrap_dff_1"):
 
 def library(cells=None, name="kitrap_cells_tt_025C_1v80"):
     cells = cells if cells is not None else [inverter(), nand2()]
-    return Library(name, "tt", 1.8, 25.0, cells, "kitrap characterise corners/ci.toml")
+    return Library(name, "tt", 1.8, 25.0, cells, "kitrap characterise corners/ci.toml", default_max_transition=1.5)

@@ -3,6 +3,8 @@
 [grid]
 transition = [0.01, 0.05]
 load = [0.0005, 0.005]
+max_transition = 1.5
+load_limit = 1.0
 
 [[cell]]
 name = "kitrap_garbled_1"

@@ -4,6 +4,8 @@
 [grid]
 transition = [0.01, 0.05, 0.2, 0.5]
 load = [0.0005, 0.005, 0.02]
+max_transition = 1.5
+load_limit = 1.0
 
 [[cell]]
 name = "sky130_fd_sc_hd__inv_1"

@@ -42,7 +42,12 @@ missing.
 file and writes Liberty per configuration and corner as `build/lib/CONFIG/CORNER.lib`, a Verilog model
 of each cell as `build/verilog/CELL.v`, and the flat netlist that was characterised as
 `build/CORNER/CELL.sp`. Every input is read and checked before the first simulation, and no library is
-written unless every corner has run. A cell whose model misses its bound at a corner stays out of that
+written unless every corner has run. Each cell has its own load index, which runs from the grid's
+first load to the cell's max_capacitance, the load at which its output transition reaches the library's
+max_transition of 1.5 ns at the slowest input slew. That value is measured at every corner and written
+on the output pin. An arc deck's window comes from the slowest point of its table, and a point whose
+output has not settled runs again in a longer window, at most three times, before the corner stops and
+names it. Leakage is taken with gmin at 1e-19 S in both engines, where it no longer moves with gmin. A cell whose model misses its bound at a corner stays out of that
 corner's library while `signoff/pending` holds the row `CONFIG:liberty:CELL/CORNER/present` with its
 measured error, which is also the row that signoff takes for a cell left out. `--engine ngspice` runs
 the same decks in ngspice instead of our solver. `--build` names another folder for everything that is
