@@ -101,18 +101,18 @@ its fault entries. CI runs all of this in order through `.ci/run`, which calls `
 
 ## Stage times
 
-These are the stage times that `.ci/run` printed on a clean clone of commit 7a0a948, with an empty HOME
-and two worker processes (`KITRAP_WORKERS=2`, the default), on a machine where a second clean clone ran
-`make lib` and `make test` and other ngspice jobs ran at the same time (load average 5 to 6 on 8 cores).
+These are the stage times that `.ci/run` printed on a clean clone of commit 437904c, with an empty HOME
+and two worker processes (`KITRAP_WORKERS=2`, the default), on an 8-core machine where one other
+ngspice job ran at the same time (load average about 3).
 
 | Stage | Time |
 |---|---|
-| install | 35 s |
-| unit tests (`make test`) | 397 s |
-| characterise (`make lib`, 3 corners, 5 cells, device tables swept afresh) | 853 s |
-| own checks (`make check`) | 420 s |
-| signoff | 77 s |
-| sum of the stages | 1,782 s |
+| install | 31 s |
+| unit tests (`make test`) | 609 s |
+| characterise (`make lib`, 3 corners, 5 cells, device tables swept afresh, max_capacitance searched) | 1243 s |
+| own checks (`make check`) | 337 s |
+| signoff | 46 s |
+| sum of the stages | 2,266 s |
 
 ## Benchmark
 
