@@ -151,9 +151,11 @@ def fill(template: str, **fields) -> str:
         raise KitrapError(f"deck template {path}: {error}") from None
 
 
-def deck_fields(spec: CellSpec, corner, netlist: Path, title: str) -> dict:
+def deck_fields(spec: CellSpec, corner, netlist: Path, title: str, folder: Path) -> dict:
+    """Fields shared by the cell decks. The models are the kit's FET models alone, written beside the decks."""
     ports = " ".join(SUPPLIES.get(port.lower(), port.lower()) for port in spec.ports)
-    return dict(title=title, models=kit.models_path(), process=corner.process, netlist=netlist.resolve(),
+    models = kit.write_fet_library(corner.process, Path(folder) / "models")
+    return dict(title=title, models=models, process=corner.process, netlist=netlist.resolve(),
                 temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", ports=ports, cell=spec.name,
                 output=spec.output.lower(), start=f"{START:g}", step=f"{STEP:g}")
 
@@ -285,7 +287,7 @@ def arc_tstop(grid: Grid) -> float:
 def arc_deck(spec: CellSpec, corner, netlist: Path, grid: Grid, folder: Path) -> Path:
     levels, inputs = ramp_sources(spec.inputs)
     text = fill("arc.sp", **deck_fields(spec, corner, netlist, f"kitrap {spec.name} delay and transition "
-                                         f"at {corner.name}"),
+                                         f"at {corner.name}", folder),
                 slew=f"{grid.transition[0] * 1e-9:g}", load=f"{grid.load[0] * 1e-12:g}",
                 levels=levels, inputs=inputs, window=f"{arc_tstop(grid):g}")
     return write_deck(folder / f"{spec.name}.arc.sp", text)
@@ -499,7 +501,7 @@ PINCAP_LOAD = 2
 def pincap_deck(spec: CellSpec, corner, netlist: Path, grid: Grid, pin: str, folder: Path) -> Path:
     levels, inputs = ramp_sources(spec.inputs)
     text = fill("pincap.sp", **deck_fields(spec, corner, netlist, f"kitrap {spec.name} pin {pin} capacitance "
-                                            f"at {corner.name}"),
+                                            f"at {corner.name}", folder),
                 slew=f"{grid.transition[PINCAP_TRANSITION] * 1e-9:g}",
                 load=f"{grid.load[PINCAP_LOAD] * 1e-12:g}", levels=levels, inputs=inputs,
                 source=f"v{pin.lower()}", tstop=f"{START + 4 * grid.transition[PINCAP_TRANSITION] * 1e-9 + 2e-9:g}")
@@ -556,7 +558,8 @@ GMIN = sweep_gmin()
 
 def leakage_deck(spec: CellSpec, corner, netlist: Path, folder: Path, gmin: float = GMIN) -> Path:
     levels, inputs = level_sources(spec.inputs)
-    text = fill("leakage.sp", **deck_fields(spec, corner, netlist, f"kitrap {spec.name} leakage at {corner.name}"),
+    text = fill("leakage.sp", **deck_fields(spec, corner, netlist, f"kitrap {spec.name} leakage at {corner.name}",
+                                            folder),
                 levels=levels, inputs=inputs, tstop="1e-09", gmin=f"{gmin!r}")
     return write_deck(folder / f"{spec.name}.leakage.sp", text)
 

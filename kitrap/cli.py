@@ -1,4 +1,4 @@
-"""kitrap characterise, compare and check."""
+"""kitrap characterise, compare, check and bench."""
 
 import argparse
 import shlex
@@ -53,6 +53,17 @@ def check(args, argv) -> int:
     return run_all(args.corners, args.traps, args.build)
 
 
+def bench(args, argv) -> int:
+    from .bench import parse_cases, parse_stages, run_bench
+    cases, stages = parse_cases(args.cases), parse_stages(args.stages)
+    started = time.time()
+    table, path = run_bench(args.build, cases, stages, generator=command_line(argv), commit=commit(), log=sys.stdout)
+    print(table, end="")
+    print(f"wrote {path}")
+    print(f"bench: {time.time() - started:.0f} s")
+    return 0
+
+
 def main(argv=None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
     parser = argparse.ArgumentParser(prog="kitrap")
@@ -75,7 +86,13 @@ def main(argv=None) -> int:
     checks.add_argument("--traps", type=Path, default=Path("tests/cases/trap_shift.toml"))
     checks.set_defaults(run=check)
 
-    for command in (job, report, checks):
+    timing = commands.add_parser("bench", help="our solver and ngspice side by side, one worker each, on "
+                                               "chains, a batch, the cells and a column")
+    timing.add_argument("--cases", default="chains,batch,cells,column", help="cases, separated by commas")
+    timing.add_argument("--stages", default="4,16,64,256", help="stage counts of the chains case")
+    timing.set_defaults(run=bench)
+
+    for command in (job, report, checks, timing):
         command.add_argument("--build", type=Path, default=Path("build"),
                              help="folder that characterise writes into and the other commands read")
 

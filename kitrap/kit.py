@@ -4,6 +4,7 @@ import functools
 import math
 import os
 import re
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -176,6 +177,115 @@ def check_process(process: str, path=None) -> str:
     if not isinstance(process, str) or process.lower() not in names:
         raise KitError(f"process {process!r} is not a section of {path} (sections: {' '.join(names)})")
     return process.lower()
+
+
+# Reference library of the FET models
+
+# Includes of a process section, by their paths in the combined folder
+KEPT = [re.compile(pattern) for pattern in (
+    r"continuous/parameters_fet_\w+\.spice", r"continuous/parameters_res_\w+\.spice",
+    r"continuous/parameters_cap_\w+\.spice", r"continuous/models_global\.spice", r"continuous/models_fet\.spice")]
+CORNER_FILE = re.compile(r"corners/\w+\.spice")
+DROPPED = re.compile(r"continuous/models_(?:bjt|diodes|resistors|capacitors)\.spice"
+                     r"|corners/\w+/specialized_cells\.spice|rescap/[\w.]+\.spice")
+SPECIAL_NFET = PREFIX + "special_nfet_01v8__"
+
+
+def _included(card: Card) -> str:
+    words = card.text.split()
+    if len(words) != 2:
+        raise KitError(f"{card.source}:{card.line}: expected one file on {card.text!r}")
+    return os.path.normpath(_strip_quotes(words[1])).replace(os.sep, "/")
+
+
+def _existing(folder: Path, name: str, card: Card) -> Path:
+    path = Path(os.path.abspath(folder / name))
+    if not path.is_file():
+        raise KitError(f"{card.source}:{card.line}: included file {path} not found")
+    return path
+
+
+def _special_nfet_files(corner_file: Path, card: Card) -> list[Path]:
+    """The special_nfet_01v8 model and its mismatch parameters, as the corner file includes them."""
+    if not corner_file.is_file():
+        raise KitError(f"{card.source}:{card.line}: included file {corner_file} not found")
+    found = []
+    for line in _logical_lines(corner_file):
+        if line.text.split()[0].lower() in (".include", ".inc"):
+            name = _included(line)
+            if Path(name).name.startswith(SPECIAL_NFET):
+                found.append(_existing(corner_file.parent, name, line))
+    names = [path.name for path in found]
+    if (len(found) != 2 or not names[0].endswith(".pm3.spice")
+            or names[1] != f"{SPECIAL_NFET}mismatch.corner.spice"):
+        raise KitError(f"{corner_file}: expected the special_nfet_01v8 model and then its mismatch corner "
+                       f"file among the includes, found {names or 'neither'}")
+    return found
+
+
+def fet_library_text(process: str, pdk_root=None, kit="sky130A") -> str:
+    """The kit's section of one process cut down to its FET models, every file by absolute path."""
+    path = models_path(pdk_root, kit)
+    process = check_process(process, path)
+    where = f"{path} section {process}"
+
+    params, files, counts, corners = [], [], [0] * len(KEPT), []
+    for card in _section_lines(path)[process]:
+        keyword = card.text.split()[0].lower()
+        if keyword == ".param":
+            params.append(card.text)
+            continue
+        if keyword not in (".include", ".inc"):
+            raise KitError(f"{path}:{card.line}: unexpected {card.text.split()[0]} in section {process}")
+        name = _included(card)
+        kind = next((index for index, pattern in enumerate(KEPT) if pattern.fullmatch(name)), None)
+        if kind is not None:
+            files.append(_existing(path.parent, name, card))
+            counts[kind] += 1
+        elif CORNER_FILE.fullmatch(name):
+            corners.append((Path(os.path.abspath(path.parent / name)), card))
+        elif not DROPPED.fullmatch(name):
+            raise KitError(f"{path}:{card.line}: unexpected include {name} in section {process}")
+
+    if not params:
+        raise KitError(f"{where} sets no .param")
+    for pattern, count in zip(KEPT, counts):
+        if count != 1:
+            raise KitError(f"{where} includes {count} files matching {pattern.pattern}, expected one")
+    if len(corners) != 1:
+        raise KitError(f"{where} includes {len(corners)} files corners/*.spice, expected one")
+    special = _special_nfet_files(*corners[0])
+
+    # The special_nfet_01v8 cards read MC_MM_SWITCH from the section and their slopes from the
+    # mismatch file, and take their scale from models_global.spice, so the order is the kit's.
+    lines = [f"* FET models of {kit} process {process}, cut from {path}", f".lib {process}"]
+    lines += params
+    lines += [f'.include "{file}"' for file in files + special]
+    lines.append(f".endl {process}")
+    return "\n".join(lines) + "\n"
+
+
+def write_fet_library(process: str, folder, pdk_root=None, kit="sky130A") -> Path:
+    """Write the cut-down library into folder, a build folder, and return its path.
+
+    ngspice takes about 6 s to load the kit's whole section, nearly all of it in the legacy discrete
+    models that none of our cells uses, and 0.2 s to load this one. A file that already holds the
+    same text is left alone.
+    """
+    text = fet_library_text(process, pdk_root, kit)
+    folder = Path(folder).resolve()
+    path = folder / f"{kit}_{process.lower()}.lib.spice"
+    try:
+        if path.is_file() and path.read_text() == text:
+            return path
+        folder.mkdir(parents=True, exist_ok=True)
+        # other workers may be reading the file, so it is swapped in whole
+        temporary = folder / f".{path.name}.{os.getpid()}.{threading.get_ident()}.tmp"
+        temporary.write_text(text)
+        os.replace(temporary, path)
+    except OSError as error:
+        raise KitError(f"cannot write model library {path}: {error.strerror}") from None
+    return path
 
 
 # Section contents

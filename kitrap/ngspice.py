@@ -12,6 +12,7 @@ from .errors import MeasureError, NgspiceError
 RUN_MARK = "@@run"
 MEASURE_LINE = re.compile(r"^\s*\.meas(?:ure)?\s+tran\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 END_LINE = re.compile(r"^\s*\.end\s*$", re.IGNORECASE | re.MULTILINE)
+ANALYSIS_TIME = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*(\S*)\s*$", re.MULTILINE)
 
 # Lines that mean a run cannot be trusted. A failed .meas also prints "Error: measure ...",
 # which is judged against the bench's list of measures that may be missing instead.
@@ -74,7 +75,7 @@ def measure_names(deck_text: str) -> list[str]:
     return [name.lower() for name in MEASURE_LINE.findall(deck_text)]
 
 
-def control_block(points: list[dict], first_index: int = 0) -> str:
+def control_block(points: list[dict], first_index: int = 0, timed: bool = False) -> str:
     lines = [".control", "set noaskquit", "set num_threads=1"]
     for offset, params in enumerate(points):
         for key, value in params.items():
@@ -82,15 +83,18 @@ def control_block(points: list[dict], first_index: int = 0) -> str:
         lines.append("reset")
         lines.append(f"echo {RUN_MARK} {first_index + offset}")
         lines.append("run")
+        # reset clears ngspice's clock, which makes this the analysis time of one run alone
+        if timed:
+            lines.append("rusage time")
     lines += ["quit", ".endc"]
     return "\n".join(lines) + "\n"
 
 
-def with_control(deck_text: str, points: list[dict], first_index: int = 0) -> str:
+def with_control(deck_text: str, points: list[dict], first_index: int = 0, timed: bool = False) -> str:
     if re.search(r"^\s*\.control", deck_text, re.IGNORECASE | re.MULTILINE):
         raise NgspiceError("deck already holds a .control block")
     ends = list(END_LINE.finditer(deck_text))
-    block = control_block(points, first_index)
+    block = control_block(points, first_index, timed)
     if not ends:
         return deck_text.rstrip() + "\n" + block + ".end\n"
     cut = ends[-1].start()
@@ -108,9 +112,27 @@ def split_runs(output: str, count: int, first_index: int, name: str) -> list[str
     return [runs[first_index + k] for k in range(count)]
 
 
+def analysis_time(text: str, where: str) -> tuple[float, str]:
+    """The analysis time that rusage printed in one run's output, and the output without that line."""
+    found = ANALYSIS_TIME.findall(text)
+    if len(found) != 1:
+        raise NgspiceError(f"{where}: expected one analysis time, ngspice printed {len(found)}")
+    try:
+        seconds = float(found[0])
+    except ValueError:
+        raise NgspiceError(f"{where}: analysis time {found[0]!r} is not a number") from None
+    if not seconds >= 0:
+        raise NgspiceError(f"{where}: analysis time {found[0]!r} is not a time")
+    return seconds, ANALYSIS_TIME.sub("", text)
+
+
 def run_points(deck_path: Path, points: list[dict], may_fail=(), workers: int | None = None,
-               folder: Path | None = None) -> list[dict]:
-    """Run one deck at many .param sets; returns each run's .meas values (None only where allowed)."""
+               folder: Path | None = None, timed: bool = False):
+    """Run one deck at many .param sets; returns each run's .meas values (None only where allowed).
+
+    With timed, it returns the values and, beside them, ngspice's analysis time of each run in
+    seconds, which leaves out the load of the deck and its models.
+    """
     from .spice.measure import parse_output
 
     deck_path = Path(deck_path)
@@ -127,7 +149,7 @@ def run_points(deck_path: Path, points: list[dict], may_fail=(), workers: int | 
 
     def work(job):
         worker, (start, chunk) = job
-        text = with_control(_absolute_includes(deck_text, deck_path.parent), chunk, start)
+        text = with_control(_absolute_includes(deck_text, deck_path.parent), chunk, start, timed)
         try:
             output = run_script(text, folder / f"worker-{os.getpid()}-{worker}", deck_path.stem)
         except NgspiceError as error:
@@ -135,16 +157,19 @@ def run_points(deck_path: Path, points: list[dict], may_fail=(), workers: int | 
         return start, split_runs(output, len(chunk), start, str(deck_path))
 
     results: list[dict | None] = [None] * len(points)
+    seconds: list[float | None] = [None] * len(points)
     with ThreadPoolExecutor(max_workers=len(chunks)) as pool:
         for start, outputs in pool.map(work, enumerate(chunks)):
             for offset, text in enumerate(outputs):
                 index = start + offset
+                if timed:
+                    seconds[index], text = analysis_time(text, f"{deck_path} run {index}")
                 try:
                     values = parse_output(text)
                 except MeasureError as error:
                     raise MeasureError(f"{deck_path}: {error}") from None
                 results[index] = _checked(values, names, allowed, deck_path, points[index])
-    return results
+    return (results, seconds) if timed else results
 
 
 def _checked(values: dict, names: list[str], allowed: set, deck_path: Path, params: dict) -> dict:

@@ -440,7 +440,10 @@ class DeviceTable:
 # Cache
 
 def model_digest(models: Path, process: str) -> str:
-    """Hash of every model file that the process section reads, contents included."""
+    """Hash of every model file that the process section reads, contents included, and of the kit's
+    start-up file that the runs get."""
+    from . import kit
+
     digest = hashlib.sha256()
     seen = set()
 
@@ -470,9 +473,7 @@ def model_digest(models: Path, process: str) -> str:
     add_file(Path(models), process.lower())
 
     # the start-up file sets the compatibility mode that the models are read in
-    spinit = Path(models).parents[1] / "ngspice" / "spinit"
-    if spinit.is_file():
-        digest.update(b"spinit\n" + spinit.read_bytes())
+    digest.update(b"spinit\n" + kit.spinit_path().read_bytes())
     return digest.hexdigest()
 
 
@@ -566,9 +567,9 @@ def build_tables(instances, process, temp, vdd_max=1.98, cache=Path("build/table
     instances = sorted(set(instances), key=lambda item: astuple_key(item))
     for instance in instances:
         instance.polarity
-    models = Path(models) if models is not None else kit.models_path()
-    digest = model_digest(models, process)
     cache = Path(cache)
+    models = Path(models) if models is not None else kit.write_fet_library(process, cache / "models")
+    digest = model_digest(models, process)
 
     needed = {}
     for instance in instances:

@@ -103,16 +103,26 @@ def test_missing_device_table_fails():
 
 # Non-convergence and table range
 
-def test_operating_point_without_convergence_names_time_node_and_deck():
-    with pytest.raises(SolverError, match=rf"{re.escape(str(STEP))}: operating point did not converge at "
-                                          rf"t = 0 s, node (in|out),"):
+def test_operating_point_without_convergence_names_unknown_stepping_and_deck():
+    # vin holds node in, so out is the only unknown
+    with pytest.raises(SolverError, match=rf"{re.escape(str(STEP))}: operating point not found at t = 0 s: "
+                                          rf"unknown out \(member 0\) did not converge \(1 iterations\) in "
+                                          rf"source stepping at source scale 0, after gmin stepping stopped at "
+                                          rf"gmin 0.001 S, the first step"):
+        simulate(circuits(STEP, [{}]), {}, name=str(STEP), options=Options(operating_limit=1))
+
+
+def test_transient_without_convergence_names_time_and_unknown():
+    with pytest.raises(SolverError, match=rf"{re.escape(str(STEP))}: no convergence at t = 0 s, unknown out "
+                                          rf"\(member 0\), step below 1 fs"):
         simulate(circuits(STEP, [{}]), {}, name=str(STEP), options=Options(newton_limit=1))
 
 
 def test_garbage_table_at_the_operating_point_names_its_node():
     members = circuits(DEVICE, [{}])
     tables = stand_in_tables(members, TableStandIn(limit=-1.0, garbage=True))
-    with pytest.raises(SolverError, match="operating point did not converge at t = 0 s, node out,"):
+    with pytest.raises(SolverError, match=r"operating point not found at t = 0 s: unknown out \(member 0\) did "
+                                          r"not converge \(not finite\) in source stepping at source scale 0"):
         simulate(members, tables, name=str(DEVICE))
 
 
@@ -122,7 +132,8 @@ def test_garbage_table_stops_the_transient_where_it_starts():
     tables = stand_in_tables(members, TableStandIn(limit=1.0, garbage=True))
     with pytest.raises(SolverError) as caught:
         simulate(members, tables, name=str(DEVICE))
-    match = re.fullmatch(rf"{re.escape(str(DEVICE))}: no convergence at t = (\S+) s, node out, step below 1 fs",
+    match = re.fullmatch(rf"{re.escape(str(DEVICE))}: no convergence at t = (\S+) s, unknown out \(member 0\), "
+                         rf"step below 1 fs",
                          str(caught.value))
     assert match, str(caught.value)
     reaches = EDGE + RAMP + 1e-9 * math.log((VDD - ramp_response(1e-9, EDGE + RAMP)) / (VDD - 1.0))
@@ -219,3 +230,56 @@ def test_integ_of_a_jumping_current_gives_the_charge(ramp):
     # approx's default absolute tolerance of 1e-12 would pass any charge of a few fC
     assert result["charge"] == pytest.approx(-2e-15 * VDD, rel=1e-3, abs=0)
     assert result["half"] == pytest.approx(-2e-15 * VDD / 2, rel=1e-3, abs=0)
+
+
+# Voltage sources as constraints
+
+HELD = Path(__file__).parent / "cases" / "engine" / "held_sources.sp"
+LOOP = Path(__file__).parent / "cases" / "engine" / "source_loop.sp"
+
+
+def test_held_nodes_and_source_currents_match_the_hand_calculation():
+    # 1.3 V across 3 kOhm, the current entering V1's plus terminal from the circuit being negative
+    _, (result,) = simulate(circuits(HELD, [{}]), {}, name=str(HELD))
+    through = (1.8 - 0.5) / 3e3
+    assert result["through"] == pytest.approx(through, rel=1e-6)
+    assert result["supply"] == pytest.approx(-through, rel=1e-6)
+    assert result["floating"] == pytest.approx(through, rel=1e-6)
+    assert result["lower"] == pytest.approx(2e3 * through, rel=1e-6)
+    assert result["upper"] == pytest.approx(2e3 * through + 0.5, rel=1e-6)
+
+
+@pytest.mark.ngspice
+def test_held_source_currents_match_ngspice(tmp_path):
+    (reference,) = ngspice.run_points(HELD, [{}], workers=1, folder=tmp_path)
+    _, (ours,) = simulate(circuits(HELD, [{}]), {}, name=str(HELD))
+    for name, value in reference.items():
+        assert ours[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_a_loop_of_voltage_sources_fails():
+    with pytest.raises(SolverError, match=rf"{re.escape(str(LOOP))}: voltage source v2 closes a loop"):
+        simulate(circuits(LOOP, [{}]), {}, name=str(LOOP))
+
+
+NO_OPERATING_POINT = Path(__file__).parent / "cases" / "engine" / "no_operating_point.sp"
+
+
+def test_a_deck_without_operating_point_names_the_unknown_and_both_steppings():
+    # a step that the voltage limit cut short never counts as converged, or this would stop at 418 V
+    with pytest.raises(SolverError, match=rf"{re.escape(str(NO_OPERATING_POINT))}: operating point not found at "
+                                          rf"t = 0 s: unknown float \(member 0\) did not converge \(100 iterations\) "
+                                          rf"in source stepping at source scale 1e-07, after gmin stepping stopped "
+                                          rf"at gmin \S+ S after 200 steps \(unknown float\)"):
+        simulate(circuits(NO_OPERATING_POINT, [{}]), {}, name=str(NO_OPERATING_POINT))
+
+
+OUTSIDE_AT_START = Path(__file__).parent / "cases" / "engine" / "outside_at_start.sp"
+
+
+def test_operating_point_outside_the_tables_by_every_method_is_the_range_error():
+    members = circuits(OUTSIDE_AT_START, [{}])
+    tables = stand_in_tables(members, TableStandIn(limit=1.0))
+    with pytest.raises(SolverError, match=rf"{re.escape(str(OUTSIDE_AT_START))}: device xn \(member 0\) outside "
+                                          rf"its table at t = 0 s: Vgs = 1.8000 V, Vds = 1.8000 V"):
+        simulate(members, tables, name=str(OUTSIDE_AT_START))

@@ -388,7 +388,7 @@ def run_playback(instances, process, temp, points=None, workdir=Path("build/play
     instances = sorted(set(instances), key=lambda item: item.describe())
     if not instances:
         raise MeasureError("playback: no device to check")
-    models = Path(models) if models is not None else kit.models_path()
+    models = Path(models) if models is not None else kit.write_fet_library(process, Path(workdir) / "models")
     if tables is None:
         tables = build_tables(instances, process, temp, vdd_max=vdd_max, cache=cache, workers=workers,
                               spacing=spacing, models=models)

@@ -1,0 +1,2 @@
+* special nfet mismatch
+.param sky130_fd_pr__special_nfet_01v8__vth0_slope = 0.0

@@ -1,0 +1,2 @@
+* special nfet of tt
+.param special_factor = 1.0

@@ -1,0 +1,2 @@
+* BJT models
+.param bjt_factor = 1.0

@@ -1,0 +1,2 @@
+* FET models
+.param fet_factor = 1.0

@@ -1,0 +1,2 @@
+.option scale=1.0u
+.param global_factor = 1.0

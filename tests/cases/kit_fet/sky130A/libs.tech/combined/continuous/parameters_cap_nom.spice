@@ -1,0 +1,1 @@
+.param sw_cap = 1.0

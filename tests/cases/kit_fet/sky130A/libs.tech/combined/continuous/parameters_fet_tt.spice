@@ -1,0 +1,1 @@
+.param sw_vth0_nfet = 0.0

@@ -1,0 +1,1 @@
+.param sw_rsh_res = 1.0

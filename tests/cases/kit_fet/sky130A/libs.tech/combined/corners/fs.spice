@@ -1,0 +1,2 @@
+* Legacy models of fs, without the special nfet
+.include "all.spice"
