@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-The design review of the plan found twelve cases in which the first plan failed, and a second round on
-the changed engine, the table reach and the slice's work items found five more. Each was worked through
+The design review of the plan found twelve cases in which the first plan failed, a second round on
+the changed engine, the table reach and the slice's work items found five more, and a review of the
+engine at slice scale found three (findings 18 to 20, in their own section below). Each was worked through
 with short ngspice runs on sky130A. The plan was changed for every one of them, and the table below
 gives the failing case, the change and the test or run that now holds the project to it. Findings whose
 test belongs to a part that is not built yet stand on the pending list under the key given, until the
@@ -160,8 +161,9 @@ part and its test exist.
        the period bisection starts from a 64 ps bracket about its measured internal delays, ngspice
        references run a fixed sample, and the slice's CI stages are planned on the engine reaching
        its target, which the engine work measures first.
-     - The engine benchmark against ngspice and the stage times that ``.ci/run`` prints, once the
-       slice's stages run in CI. Pending as ``review/ci_budget``.
+     - The engine benchmark against ngspice's analysis time (``kitrap bench``, in the README) and the
+       stage times that ``.ci/run`` prints, once the slice's stages run in CI. Pending as
+       ``review/ci_budget``.
    * - 17
      - The detector fires SAE near 0.6 VPWR, so the split at SAE is at least 560 mV at 1.40 V. 1000
        traps in a pass gate (0.306 V) or a pull-down (0.204 V) still read correctly at ss, 125 C,
@@ -651,3 +653,68 @@ pending list, and then passed. One point still misses and stands on the pending 
      - The body axis costs about 30% more sweep time than before, against twice for a uniform 0.05 V
        grid, which still missed.
      - The stage times that ``.ci/run`` prints.
+
+Review of the engine at slice scale
+-----------------------------------
+
+The engine work changed the solver and the reference runs. The solver is nodal, and a node that a
+voltage source holds is no unknown, its source's current being taken from the currents of the nodes
+behind it. Newton runs in one compiled loop with a fixed-order sparse LU, a device that moved less than
+0.1 mV since its last lookup is carried along its derivatives instead of looked up, and the operating
+point falls back from plain Newton to gmin stepping and then to source stepping. ngspice loads the kit's
+FET model files alone. One fresh reviewer read the plan, both earlier reviews, the work item and the
+code before it was committed, and ran short decks in both engines at tt on a copy of the tree. Three
+faults were shown. The reviewer did not run our solver at ss or ff, the 1,000-stage chain, the batch of
+20 or a latch other than the 6T cell.
+
+.. list-table:: Review of the engine at slice scale
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Four to sixteen idle 6T cells on a precharged bitline pair, with no ``.ic``, start at
+       q = qb = 0.804 V in both engines, which is a true but unstable DC solution. ngspice had row 5 at
+       1.8 V within 1 ns, while our solver held 0.804 V through 1 ns and had every cell at 0 by 5 ns,
+       so a read of row 5 would return opposite data from the two engines with no error.
+     - high
+     - The solver finds the modes of the linearised circuit at its start and stops, naming the two
+       nodes that move most, when one grows faster than 1e7 a second (an idle cell's grows at about
+       1e10). Decks of the flip-flops and the slice set ``.ic`` on both nodes of every latch, for both
+       engines.
+     - ``tests/test_engine.py``, where ``tests/cases/engine/idle_column.sp`` must stop with that error
+       and the same cells set by ``.ic`` keep their data. The decks' part is pending as
+       ``review/latch_start``.
+   * - 19
+     - A reference worker still runs one ngspice process a deck. Each process loads the cut-down
+       library in 0.15 to 0.29 s against 8 to 11 s for the kit's whole section, but the plan says a
+       worker loads the models once for all its decks.
+     - low
+     - ngspice parses the model cards again with every circuit it loads, through ``source`` or the
+       shared library alike, so a worker cannot keep them across decks. This changes the plan: a
+       worker runs every point of a deck in one process through alterparam and reset, and each process
+       loads the kit's FET model files alone, which costs about 0.2 s a deck.
+     - ``tests/test_models.py``, which holds the measures of both libraries to be equal as printed
+       at tt, ss and ff for nfet_01v8, pfet_01v8, pfet_01v8_hvt and special_nfet_01v8.
+   * - 20
+     - The LU accepted a pivot by its own row alone. In [[1e-12, 1], [1, 1]] it passed, and the answer
+       came out 2.2e-5 off without falling back to the pivoting solve. No circuit Jacobian tried (an
+       idle and a written column, a 64-stage chain, at DC, with a 1 mS shunt and at 2/1 ps and 2/1 fs)
+       grew its factors by more than 6.3e4.
+     - low
+     - A member whose factors grow past 1e8 times its largest matrix entry is solved again with
+       partial pivoting.
+     - ``tests/test_sparse.py``, with the 2 by 2 case.
+
+The reviewer also probed the following without a finding. The cut-down library gave ngspice currents
+and 1 GHz AC results equal to those of the kit's whole section at tt 25 C, ss 100 C and ff -40 C for
+nfet_01v8, special_nfet_01v8 at the dfxtp_1 size, pfet_01v8_hvt and pfet_01v8. Turning the bypass and
+the first-order acceptance off moved leakage by less than 1e-5 and pin charge, supply charge and
+delays by nothing in seven digits, and a trap's paired shift in the column came out the same with and
+without the bypass. The 64- and 256-stage chains converged by plain Newton, and the column needed gmin
+stepping. ngspice needs the decks' 5 ps step for its own accuracy, since at a 10 ps cap its 64-stage
+delay moved by 0.29%, so the benchmark keeps the step for both engines.

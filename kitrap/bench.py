@@ -2,7 +2,6 @@
 
 import math
 import re
-import string
 import sys
 import time
 from dataclasses import dataclass
@@ -118,15 +117,7 @@ def check_stages(stages) -> int:
 
 # decks
 def fill(template: str, **fields) -> str:
-    path = TEMPLATES / template
-    try:
-        return string.Template(path.read_text()).substitute(fields)
-    except OSError as error:
-        raise KitrapError(f"deck template {path}: {error.strerror}") from None
-    except KeyError as error:
-        raise KitrapError(f"deck template {path}: no value for {error}") from None
-    except ValueError as error:
-        raise KitrapError(f"deck template {path}: {error}") from None
+    return characterise.fill_path(TEMPLATES / template, **fields)
 
 
 def chain_tstop(stages: int, slowest: float) -> float:

@@ -142,9 +142,14 @@ def footprint_area(macro: str) -> float:
 
 # decks
 def fill(template: str, **fields) -> str:
-    path = DECKS / template
+    return fill_path(DECKS / template, **fields)
+
+
+def fill_path(path: Path, **fields) -> str:
     try:
         return string.Template(path.read_text()).substitute(fields)
+    except OSError as error:
+        raise KitrapError(f"deck template {path}: {error.strerror}") from None
     except KeyError as error:
         raise KitrapError(f"deck template {path}: no value for {error}") from None
     except ValueError as error:

@@ -547,6 +547,16 @@ def _node_volts(base, unknowns, unknown_of, volts):
 
 
 @numba.njit(cache=True, nogil=True)
+def _stamp_pair(values, slots, k, value):
+    """A two-terminal element of the given conductance between its two ends."""
+    for i in range(2):
+        for j in range(2):
+            slot = slots[k, i, j]
+            if slot >= 0:
+                values[slot] += value if i == j else -value
+
+
+@numba.njit(cache=True, nogil=True)
 def _assemble(volts, terminals, looked_at, stored_current, stored_charge, stored_di, stored_dq, device_slots,
               resistor_ends, resistor_slots, conductances, capacitor_ends, capacitor_slots, capacitances, gmin_slots,
               gmin, alpha, isource_ends, isource_values, flows, charges, values, with_matrix):
@@ -590,11 +600,7 @@ def _assemble(volts, terminals, looked_at, stored_current, stored_charge, stored
             flow[p] += through
             flow[n] -= through
             if with_matrix:
-                for i in range(2):
-                    for j in range(2):
-                        slot = resistor_slots[k, i, j]
-                        if slot >= 0:
-                            a[slot] += g if i == j else -g
+                _stamp_pair(a, resistor_slots, k, g)
 
         for k in range(capacitor_ends.shape[0]):
             c = capacitances[member, k]
@@ -603,11 +609,7 @@ def _assemble(volts, terminals, looked_at, stored_current, stored_charge, stored
             q[p] += stored
             q[n] -= stored
             if with_matrix:
-                for i in range(2):
-                    for j in range(2):
-                        slot = capacitor_slots[k, i, j]
-                        if slot >= 0:
-                            a[slot] += alpha * c if i == j else -alpha * c
+                _stamp_pair(a, capacitor_slots, k, alpha * c)
 
         for node in range(nodes):
             flow[node] += gmin * v[node]
@@ -922,8 +924,12 @@ class Transient:
 
     def _check_stable(self, state, isources):
         """Stop at a start that any disturbance leaves, such as an idle latch at its metastable point. From
-        there each engine would fall to a side of its own rounding's choosing."""
-        from scipy.linalg import eig
+        there each engine would fall to a side of its own rounding's choosing.
+
+        The members of a batch share their topology and their .ic, which is what leaves a latch idle, so
+        the first member stands for all: a dense solve of the modes costs about 0.3 s at 300 unknowns.
+        """
+        from scipy.linalg import eig, eigvals
 
         batch = self.batch
         if batch.unknowns == 0:
@@ -933,14 +939,16 @@ class Transient:
         matrices = []
         for alpha in (0.0, 1.0):
             values = np.zeros_like(self.values)
-            _assemble(state.volts, batch.terminals, looked_at, *stored, batch.device_slots, batch.resistor_ends,
+            _assemble(state.volts[:1], batch.terminals, looked_at, *stored, batch.device_slots, batch.resistor_ends,
                       batch.resistor_slots, batch.conductances, batch.capacitor_ends, batch.capacitor_slots,
                       batch.capacitances, batch.gmin_slots, GMIN, alpha, batch.isource_ends, isources, flows,
                       charges, values, True)
             matrices.append(values)
-        for member in range(batch.size):
-            conductance = batch.pattern.dense(matrices[0][member])
-            capacitance = batch.pattern.dense(matrices[1][member]) - conductance
+        member = 0
+        conductance = batch.pattern.dense(matrices[0][member])
+        capacitance = batch.pattern.dense(matrices[1][member]) - conductance
+        rates = eigvals(-conductance, capacitance)
+        if np.any(np.isfinite(rates) & (rates.real > STABLE_RATE)):
             rates, shapes = eig(-conductance, capacitance)
             growing = np.isfinite(rates) & (rates.real > STABLE_RATE)
             if np.any(growing):

@@ -28,6 +28,7 @@ used throughout), and these tools.
 | Tool | Use |
 |---|---|
 | ngspice 45 | device sweeps and reference runs |
+| Numba (from PyPI, into `build/venv`) | compiles the solver's table lookup, Newton loop and sparse LU |
 | yosys | reads every written library and maps a small design onto it |
 | OpenSTA (`sta`) | reads the written Liberty |
 | iverilog | runs the Verilog models |
@@ -35,6 +36,13 @@ used throughout), and these tools.
 
 OpenSTA and `signoff` cannot be installed from here, and `make` stops with a message when either is
 missing.
+
+Numba was chosen for the compiled parts because it compiles the same array code in place, needs no
+compiler of its own and keeps what it built in an on-disk cache (`kitrap/__pycache__/numba-*`, one
+folder for each version of the compiled sources). Its first use on a clean checkout compiles for about
+30 s. Every kernel is built for the generic x86-64 target (`NUMBA_CPU_NAME=generic`, set in
+`kitrap/compiled.py` before Numba loads), because tuning for the host processor miscompiles on some of
+our machines.
 
 ## Use
 
@@ -70,6 +78,8 @@ at every grid point of every table and writes our value against ngspice's for ev
 to `doc/reports/cells.md`, with the worst entry of each cell at the top and every point in
 `build/reports/cells.csv`.
 
+`kitrap bench` times our solver against ngspice on the same decks, as the benchmark below gives.
+
 The tests that start ngspice are marked `ngspice`, so `build/venv/bin/python -m pytest -q -m "not
 ngspice"` leaves them out while working. Every ngspice run takes the kit's own start-up file
 (`libs.tech/ngspice/spinit`, which sets `ngbehavior=hsa`) as `.spiceinit` in its run folder.
@@ -83,12 +93,39 @@ stands in `signoff/pending`, which also lists every part of the specification th
 every measured miss with its error. The wrong-sign trap fault (`tests/faults/trap_sign.patch`) is one of
 its fault entries. CI runs all of this in order through `.ci/run`, which calls `make test`.
 
+## Engine
+
+The solver runs a batch of circuits of one topology on a common time grid, with the trapezoidal rule
+and a backward Euler step after each breakpoint. It is nodal. A node that a voltage source holds is no
+unknown, and the source's current is the sum of the currents that the nodes behind it send into the
+circuit. The linear solve is a sparse LU on a pattern analysed once for each batch, in minimum degree
+order and without row exchanges. A member whose pivots are too small or whose factors grow more than
+1e8 times is solved again with SciPy's pivoting LU. The Newton loop, the table lookup and the
+stamping run as compiled code. A device whose terminals moved less than 0.1 mV since its last lookup
+is carried along the derivatives of that lookup instead, which leaves most devices of a long chain
+or an idle row untouched. A Newton point is taken at the new unknowns with every device carried to
+first order, so no device is looked up twice in one iteration.
+
+The operating point is plain Newton first, then gmin stepping from 1 mS down to the deck's gmin, then
+source stepping. A point that puts a device outside its table counts as not found, and a failure names
+the unknown that did not converge and the stepping that gave up. The point found is polished with a
+few more Newton steps, since what is left of its residual would ring through the trapezoidal steps as
+a capacitive current. The solver then stops at a start that is unstable, such as an idle latch at its
+metastable point, and names the two nodes to set with `.ic`.
+
+ngspice runs each deck's points in one process through alterparam and reset, one thread a run, and
+loads only the kit's FET model files of the process (`kit.write_fet_library`). That takes about 0.2 s
+a process against 5 to 11 s for the kit's whole section, whose time goes into legacy and other device
+models that none of our decks uses, and `tests/test_models.py` holds the printed measures of both to be
+equal at tt, ss and ff.
+
 ## Repository
 
 | Path | Contents |
 |---|---|
 | `kitrap/` | the Python package: kit and model reading, traps, corners, SPICE parser and writer, device tables, solver, measurement, characterisation, Liberty and Verilog writers, reports, command line |
 | `decks/` | SPICE deck templates |
+| `bench/` | deck templates of the solver benchmark: an inverter chain and a 16-row column |
 | `cells/` | our own leaf cells as SPICE subcircuits, and the list of cells with their grid |
 | `corners/` | corner files |
 | `signoff/` | signoff configurations, their locked limits files and the pending list |
@@ -116,27 +153,42 @@ ngspice job ran at the same time (load average about 3).
 
 ## Benchmark
 
-Our solver and ngspice ran the same decks of the five cells at tt_025C_1v80 (918 runs: 882 arc points
-on the 9 by 7 grid, 22 pin capacitance and 14 leakage runs), each with one worker process, in turn three
-times after one run that was not counted, at commit 18e75a1:
+`kitrap bench` runs our solver and ngspice side by side at tt_025C_1v80, one worker each and ngspice
+with one thread, and writes the table below to `build/bench/reports/bench.md`. The cases are chains of
+kitrap_inv_1 (each stage loading the next plus 2 fF, a 50 ps input ramp, no `.ic`), the 16-stage chain
+at 20 input slews from 10 ps to 1.5 ns as one batch of our solver, every deck of the cells of
+`corners/bench.toml` at every point of the cell grid, and a 16-row column stand-in that writes and
+reads row 5 (`bench/column.sp`). Our time is parse, flatten and solve with the device tables loaded.
+ngspice's analysis time is the sum of what `rusage time` printed after each run, and its whole time is
+the wall time of its processes, one a deck, each loading the kit's FET models once. The run was
 
-    KITRAP_WORKERS=1 kitrap characterise corners/bench.toml --build build/bench-kitrap
-    KITRAP_WORKERS=1 kitrap characterise corners/bench.toml --engine ngspice --build build/bench-ngspice
+    KITRAP_WORKERS=1 kitrap bench --build build/bench
 
-Each is timed as a whole process, for instance under `/usr/bin/time -v`. The device tables were already
-in the cache, so our runs leave out the sweeps (about 10 s a corner).
+at commit 1de1b38, with the tt tables already in the cache, on an 8-core machine that ran a
+characterisation on two other cores at the same time.
 
-| Engine | Wall time (median of 3) | CPU time | Runs per second |
-|---|---|---|---|
-| our solver | 71.9 s | 71.9 s | 12.8 |
-| ngspice | 101.2 s | 101.3 s | 9.1 |
-| ratio, ours to ngspice | 0.717 (0.711 to 0.718 pair by pair) | 0.716 | 1.41 |
+| Case | Runs | Ours (s) | ngspice analysis (s) | ngspice whole (s) | Ours / analysis | Ours / whole | Worst delay difference |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | --- |
+| chain 4 | 1 | 0.0391 | 0.0112 | 0.205 | 3.50 | 0.191 | -0.30 ps (-0.198%), delay |
+| chain 16 | 1 | 0.0682 | 0.173 | 0.608 | 0.394 | 0.112 | -0.87 ps (-0.134%), delay |
+| chain 64 | 1 | 0.430 | 2.27 | 3.30 | 0.189 | 0.130 | -3.13 ps (-0.119%), delay |
+| chain 256 | 1 | 2.83 | 41.8 | 45.2 | 0.0678 | 0.0627 | -12.22 ps (-0.115%), delay |
+| batch 16 x 20 | 20 | 1.21 | 5.49 | 6.72 | 0.221 | 0.181 | -0.90 ps (-0.138%), delay |
+| cells | 918 | 9.30 | 88.8 | 107 | 0.105 | 0.0872 | +5.30 ps (+0.277%), transition |
+| column | 1 | 0.346 | 1.77 | 2.64 | 0.195 | 0.131 | +0.01 ps (+0.028%), split_time |
 
-Against the ngspice run's own tables at every grid point, the worst difference of each cell was a fall
-transition: inv_1 -0.89 ps (-11.4%, 0.44 of its bound of 5% or 2 ps), buf_1 -0.91 ps (0.45),
-nand2_1 -0.59 ps (0.30), kitrap_inv_1 -0.45 ps (0.22) and kitrap_nand2_1 -0.46 ps (0.23). The
-ngspice run starts one process for each deck and loads the combined models in each. A deck that loads
-the tt models and takes the operating point of one device took 9.1 to 9.3 s a process in three runs here,
-on a machine shared with other jobs. So this ratio compares our
-whole run with ngspice's model loads and analysis together, not with its solving alone, and it does not
-show that our solver is faster than ngspice's analysis.
+Every target of the engine work is met: our solver took 0.19 times ngspice's analysis time on the
+64-stage chain, 0.068 on the 256-stage chain and 0.20 on the column, and 0.22 on the batch of 20,
+where the target is at most 1, 1, 1 and 1/3. Every chain, batch and column delay lies within 0.2% of
+ngspice's, the closest to the bound being the 4-stage chain at -0.198%. On the 4-stage chain our
+solver is 3.5 times slower than ngspice's analysis, because 11 ms of ngspice's analysis is less than
+the Python work around one of our runs, and no target is set there. The worst entry of the cells case is a
+fall transition of inv_1 at the slowest slew (+0.28%), and their errors against the specification's
+bound stand in `doc/reports/cells.md`. A clean checkout compiles the kernels once, which took 33 s
+in this run and is not counted above.
+
+A 1,000-stage chain (2,000 transistors, from a script at commit 1de1b38 that builds the bench's chain
+deck) found its operating point in 50 Newton iterations, polish included, and ran its whole transient
+in one process whose peak resident size was 462 MB, 235 MB of it the two device tables. The stability
+check of the start, a dense solve of the modes at 1,000 unknowns, takes most of the 34 s of
+`tests/test_engine.py::test_chain_of_1000_stages_finds_its_operating_point`.

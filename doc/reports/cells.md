@@ -1,6 +1,6 @@
 # Leaf cells: our solver against ngspice at every grid point
 
-Made by `kitrap compare corners/ci.toml` at commit 437904c.
+Made by `kitrap compare corners/ci.toml --build build` at commit 1de1b38.
 
 ## Worst per cell
 
@@ -57,7 +57,7 @@ One row for each table gives the number of entries compared and its worst entry.
 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A | rise_transition | 63 | 0.2823 | 0.001214 | 0.07268 | 0.07221 | +0.65% | +0.471 | 0.13 |
 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A | fall_transition | 63 | 0.02305 | 0.0005 | 0.01755 | 0.01783 | -1.60% | -0.285 | 0.14 |
 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B | cell_rise | 63 | 0.01 | 0.0005 | 0.03805 | 0.03777 | +0.75% | +0.284 | 0.14 |
-| ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B | cell_fall | 63 | 0.988 | 0.0005 | 0.12387 | 0.12341 | +0.37% | +0.460 | 0.07 |
+| ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B | cell_fall | 63 | 0.988 | 0.0005 | 0.12387 | 0.12341 | +0.37% | +0.461 | 0.07 |
 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B | rise_transition | 63 | 0.2823 | 0.0005 | 0.06348 | 0.06321 | +0.43% | +0.273 | 0.09 |
 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B | fall_transition | 63 | 0.05313 | 0.0005 | 0.01888 | 0.01916 | -1.45% | -0.278 | 0.14 |
 | ss_100C_1v60 | sky130_fd_sc_hd__buf_1 | A | cell_rise | 63 | 0.05313 | 0.0005 | 0.06927 | 0.06948 | -0.30% | -0.205 | 0.06 |
@@ -113,7 +113,7 @@ These have no bound, so the worst entry is the one with the largest difference.
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A | rise_power | 63 | 1.5 | 0.1404 | 0.00508 | 0.00517 | -1.76% | -0.091 |
 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A | fall_power | 63 | 0.02305 | 0.0005 | -0.00204 | -0.00197 | -3.22% | -0.064 |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A | rise_power | 63 | 1.5 | 0.1398 | 0.00550 | 0.00559 | -1.60% | -0.089 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A | rise_power | 63 | 1.5 | 0.1398 | 0.00550 | 0.00559 | -1.61% | -0.090 |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A | fall_power | 63 | 0.02305 | 0.0005 | -0.00140 | -0.00137 | -2.13% | -0.029 |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B | rise_power | 63 | 1.5 | 0.1398 | 0.00783 | 0.00791 | -1.05% | -0.083 |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B | fall_power | 63 | 0.02305 | 0.0005 | -0.00126 | -0.00132 | +4.89% | +0.064 |
@@ -121,15 +121,15 @@ These have no bound, so the worst entry is the one with the largest difference.
 | tt_025C_1v80 | sky130_fd_sc_hd__buf_1 | A | fall_power | 63 | 0.2823 | 0.001234 | 0.00743 | 0.00745 | -0.29% | -0.021 |
 | tt_025C_1v80 | kitrap_inv_1 | A | rise_power | 63 | 1.5 | 0.1756 | 0.00789 | 0.00799 | -1.20% | -0.096 |
 | tt_025C_1v80 | kitrap_inv_1 | A | fall_power | 63 | 0.02305 | 0.0005 | -0.00131 | -0.00126 | -3.92% | -0.049 |
-| tt_025C_1v80 | kitrap_nand2_1 | A | rise_power | 63 | 1.5 | 0.175 | 0.00804 | 0.00813 | -1.10% | -0.090 |
+| tt_025C_1v80 | kitrap_nand2_1 | A | rise_power | 63 | 1.5 | 0.175 | 0.00804 | 0.00813 | -1.11% | -0.090 |
 | tt_025C_1v80 | kitrap_nand2_1 | A | fall_power | 63 | 0.01 | 0.0005 | 0.00051 | 0.00056 | -8.17% | -0.046 |
 | tt_025C_1v80 | kitrap_nand2_1 | B | rise_power | 63 | 1.5 | 0.175 | 0.01063 | 0.01075 | -1.15% | -0.123 |
 | tt_025C_1v80 | kitrap_nand2_1 | B | fall_power | 63 | 0.02305 | 0.0005 | 0.00038 | 0.00032 | +20.09% | +0.064 |
 | ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | A | rise_power | 63 | 1.5 | 0.1034 | 0.00391 | 0.00396 | -1.28% | -0.051 |
 | ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | A | fall_power | 63 | 0.05313 | 0.0005 | -0.00164 | -0.00162 | -1.48% | -0.024 |
-| ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A | rise_power | 63 | 1.5 | 0.1025 | 0.00426 | 0.00431 | -1.08% | -0.047 |
-| ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A | fall_power | 63 | 0.01 | 0.0005 | -0.00073 | -0.00071 | -2.47% | -0.018 |
-| ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B | rise_power | 63 | 1.5 | 0.1025 | 0.00605 | 0.00611 | -0.92% | -0.056 |
+| ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A | rise_power | 63 | 1.5 | 0.1025 | 0.00426 | 0.00431 | -1.09% | -0.047 |
+| ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A | fall_power | 63 | 0.01 | 0.0005 | -0.00073 | -0.00071 | -2.48% | -0.018 |
+| ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B | rise_power | 63 | 1.5 | 0.1025 | 0.00605 | 0.00611 | -0.93% | -0.057 |
 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B | fall_power | 63 | 0.01 | 0.001214 | -0.00059 | -0.00057 | -2.82% | -0.016 |
 | ss_100C_1v60 | sky130_fd_sc_hd__buf_1 | A | rise_power | 63 | 1.5 | 0.081 | 0.00240 | 0.00244 | -1.76% | -0.043 |
 | ss_100C_1v60 | sky130_fd_sc_hd__buf_1 | A | fall_power | 63 | 1.5 | 0.0005 | 0.00607 | 0.00606 | +0.16% | +0.010 |
@@ -141,16 +141,16 @@ These have no bound, so the worst entry is the one with the largest difference.
 | ss_100C_1v60 | kitrap_nand2_1 | B | fall_power | 63 | 0.01 | 0.00125 | 0.00092 | 0.00095 | -2.68% | -0.025 |
 | ff_n40C_1v95 | sky130_fd_sc_hd__inv_1 | A | rise_power | 63 | 1.5 | 0.1553 | 0.00690 | 0.00699 | -1.29% | -0.090 |
 | ff_n40C_1v95 | sky130_fd_sc_hd__inv_1 | A | fall_power | 63 | 0.01 | 0.0005 | -0.00224 | -0.00219 | -2.14% | -0.047 |
-| ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | A | rise_power | 63 | 1.5 | 0.1543 | 0.00723 | 0.00732 | -1.15% | -0.084 |
+| ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | A | rise_power | 63 | 1.5 | 0.1544 | 0.00723 | 0.00732 | -1.15% | -0.084 |
 | ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | A | fall_power | 63 | 0.02305 | 0.0005 | -0.00182 | -0.00177 | -3.12% | -0.055 |
-| ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | B | rise_power | 63 | 1.5 | 0.1543 | 0.01004 | 0.01011 | -0.62% | -0.062 |
-| ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | B | fall_power | 63 | 0.02305 | 0.0005 | -0.00169 | -0.00159 | -6.78% | -0.107 |
+| ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | B | rise_power | 63 | 1.5 | 0.1544 | 0.01004 | 0.01011 | -0.62% | -0.062 |
+| ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | B | fall_power | 63 | 0.02305 | 0.0005 | -0.00169 | -0.00159 | -6.77% | -0.107 |
 | ff_n40C_1v95 | sky130_fd_sc_hd__buf_1 | A | rise_power | 63 | 0.02305 | 0.001271 | 0.00276 | 0.00266 | +3.95% | +0.105 |
 | ff_n40C_1v95 | sky130_fd_sc_hd__buf_1 | A | fall_power | 63 | 0.1225 | 0.0005 | 0.00873 | 0.00879 | -0.59% | -0.052 |
 | ff_n40C_1v95 | kitrap_inv_1 | A | rise_power | 63 | 1.5 | 0.1931 | 0.01273 | 0.01281 | -0.62% | -0.079 |
 | ff_n40C_1v95 | kitrap_inv_1 | A | fall_power | 63 | 0.02305 | 0.0005 | -0.00180 | -0.00172 | -4.62% | -0.079 |
-| ff_n40C_1v95 | kitrap_nand2_1 | A | rise_power | 63 | 1.5 | 0.1929 | 0.01218 | 0.01231 | -1.03% | -0.127 |
-| ff_n40C_1v95 | kitrap_nand2_1 | A | fall_power | 63 | 0.05313 | 0.001349 | -0.00029 | -0.00026 | -12.54% | -0.032 |
+| ff_n40C_1v95 | kitrap_nand2_1 | A | rise_power | 63 | 1.5 | 0.1929 | 0.01218 | 0.01231 | -1.03% | -0.126 |
+| ff_n40C_1v95 | kitrap_nand2_1 | A | fall_power | 63 | 0.05313 | 0.001349 | -0.00029 | -0.00026 | -12.55% | -0.032 |
 | ff_n40C_1v95 | kitrap_nand2_1 | B | rise_power | 63 | 1.5 | 0.1929 | 0.01535 | 0.01543 | -0.57% | -0.087 |
 | ff_n40C_1v95 | kitrap_nand2_1 | B | fall_power | 63 | 1.5 | 0.0005 | 0.01807 | 0.01817 | -0.56% | -0.102 |
 
@@ -168,9 +168,9 @@ The share is of 5% of ngspice's value.
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A fall_capacitance | pF | 0.0020569 | 0.0020568 | +0.00% | 0.00 |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B rise_capacitance | pF | 0.0020302 | 0.0020212 | +0.44% | 0.09 |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B fall_capacitance | pF | 0.0020012 | 0.002001 | +0.01% | 0.00 |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | leakage !A&!B | nW | 5.867e-05 | 5.8684e-05 | -0.02% | 0.00 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | leakage !A&!B | nW | 5.8671e-05 | 5.8684e-05 | -0.02% | 0.00 |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | leakage A&!B | nW | 0.00020824 | 0.00020837 | -0.06% | 0.01 |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | leakage !A&B | nW | 0.00022159 | 0.00022174 | -0.06% | 0.01 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | leakage !A&B | nW | 0.00022159 | 0.00022174 | -0.07% | 0.01 |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | leakage A&B | nW | 0.0054491 | 0.0054491 | -0.00% | 0.00 |
 | tt_025C_1v80 | sky130_fd_sc_hd__buf_1 | A rise_capacitance | pF | 0.0016408 | 0.0016401 | +0.04% | 0.01 |
 | tt_025C_1v80 | sky130_fd_sc_hd__buf_1 | A fall_capacitance | pF | 0.001641 | 0.0016413 | -0.02% | 0.00 |
@@ -184,7 +184,7 @@ The share is of 5% of ngspice's value.
 | tt_025C_1v80 | kitrap_nand2_1 | A fall_capacitance | pF | 0.002143 | 0.0021421 | +0.04% | 0.01 |
 | tt_025C_1v80 | kitrap_nand2_1 | B rise_capacitance | pF | 0.0021169 | 0.0021067 | +0.48% | 0.10 |
 | tt_025C_1v80 | kitrap_nand2_1 | B fall_capacitance | pF | 0.0020867 | 0.002086 | +0.03% | 0.01 |
-| tt_025C_1v80 | kitrap_nand2_1 | leakage !A&!B | nW | 1.7481e-05 | 1.7525e-05 | -0.25% | 0.05 |
+| tt_025C_1v80 | kitrap_nand2_1 | leakage !A&!B | nW | 1.7482e-05 | 1.7525e-05 | -0.24% | 0.05 |
 | tt_025C_1v80 | kitrap_nand2_1 | leakage A&!B | nW | 0.00015697 | 0.00015699 | -0.01% | 0.00 |
 | tt_025C_1v80 | kitrap_nand2_1 | leakage !A&B | nW | 0.00020481 | 0.00020497 | -0.08% | 0.02 |
 | tt_025C_1v80 | kitrap_nand2_1 | leakage A&B | nW | 1.0088 | 1.0088 | -0.00% | 0.00 |
@@ -197,7 +197,7 @@ The share is of 5% of ngspice's value.
 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B rise_capacitance | pF | 0.0019772 | 0.0019746 | +0.13% | 0.03 |
 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B fall_capacitance | pF | 0.0019483 | 0.0019482 | +0.01% | 0.00 |
 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | leakage !A&!B | nW | 0.00062876 | 0.00062894 | -0.03% | 0.01 |
-| ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | leakage A&!B | nW | 0.0034627 | 0.0034625 | +0.01% | 0.00 |
+| ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | leakage A&!B | nW | 0.0034626 | 0.0034625 | +0.00% | 0.00 |
 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | leakage !A&B | nW | 0.004523 | 0.004523 | -0.00% | 0.00 |
 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | leakage A&B | nW | 0.0022093 | 0.0022093 | -0.00% | 0.00 |
 | ss_100C_1v60 | sky130_fd_sc_hd__buf_1 | A rise_capacitance | pF | 0.0015946 | 0.0015955 | -0.05% | 0.01 |
@@ -213,7 +213,7 @@ The share is of 5% of ngspice's value.
 | ss_100C_1v60 | kitrap_nand2_1 | B rise_capacitance | pF | 0.0020729 | 0.0020724 | +0.02% | 0.00 |
 | ss_100C_1v60 | kitrap_nand2_1 | B fall_capacitance | pF | 0.0020438 | 0.002044 | -0.01% | 0.00 |
 | ss_100C_1v60 | kitrap_nand2_1 | leakage !A&!B | nW | 0.0034309 | 0.0034307 | +0.01% | 0.00 |
-| ss_100C_1v60 | kitrap_nand2_1 | leakage A&!B | nW | 0.0066854 | 0.0066854 | +0.00% | 0.00 |
+| ss_100C_1v60 | kitrap_nand2_1 | leakage A&!B | nW | 0.0066853 | 0.0066854 | -0.00% | 0.00 |
 | ss_100C_1v60 | kitrap_nand2_1 | leakage !A&B | nW | 0.0067087 | 0.0067087 | +0.00% | 0.00 |
 | ss_100C_1v60 | kitrap_nand2_1 | leakage A&B | nW | 5.6456 | 5.6456 | -0.00% | 0.00 |
 | ff_n40C_1v95 | sky130_fd_sc_hd__inv_1 | A rise_capacitance | pF | 0.0020967 | 0.0020957 | +0.05% | 0.01 |
@@ -225,13 +225,13 @@ The share is of 5% of ngspice's value.
 | ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | B rise_capacitance | pF | 0.0020681 | 0.0020587 | +0.46% | 0.09 |
 | ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | B fall_capacitance | pF | 0.0020422 | 0.0020422 | -0.00% | 0.00 |
 | ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | leakage !A&!B | nW | 2.4859e-05 | 2.4742e-05 | +0.47% | 0.09 |
-| ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | leakage A&!B | nW | 6.2777e-05 | 6.2748e-05 | +0.05% | 0.01 |
-| ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | leakage !A&B | nW | 2.5612e-05 | 2.5614e-05 | -0.01% | 0.00 |
+| ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | leakage A&!B | nW | 6.2776e-05 | 6.2748e-05 | +0.04% | 0.01 |
+| ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | leakage !A&B | nW | 2.5615e-05 | 2.5614e-05 | +0.00% | 0.00 |
 | ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | leakage A&B | nW | 0.018927 | 0.018927 | -0.00% | 0.00 |
 | ff_n40C_1v95 | sky130_fd_sc_hd__buf_1 | A rise_capacitance | pF | 0.0016758 | 0.0016752 | +0.04% | 0.01 |
 | ff_n40C_1v95 | sky130_fd_sc_hd__buf_1 | A fall_capacitance | pF | 0.0016758 | 0.0016755 | +0.02% | 0.00 |
 | ff_n40C_1v95 | sky130_fd_sc_hd__buf_1 | leakage !A | nW | 0.0084443 | 0.0084443 | +0.00% | 0.00 |
-| ff_n40C_1v95 | sky130_fd_sc_hd__buf_1 | leakage A | nW | 0.0084443 | 0.0084443 | -0.00% | 0.00 |
+| ff_n40C_1v95 | sky130_fd_sc_hd__buf_1 | leakage A | nW | 0.0084443 | 0.0084443 | +0.00% | 0.00 |
 | ff_n40C_1v95 | kitrap_inv_1 | A rise_capacitance | pF | 0.0021791 | 0.0021752 | +0.18% | 0.04 |
 | ff_n40C_1v95 | kitrap_inv_1 | A fall_capacitance | pF | 0.0021792 | 0.0021783 | +0.04% | 0.01 |
 | ff_n40C_1v95 | kitrap_inv_1 | leakage !A | nW | 6.117e-06 | 6.1155e-06 | +0.02% | 0.00 |
@@ -240,7 +240,7 @@ The share is of 5% of ngspice's value.
 | ff_n40C_1v95 | kitrap_nand2_1 | A fall_capacitance | pF | 0.0021792 | 0.0021788 | +0.02% | 0.00 |
 | ff_n40C_1v95 | kitrap_nand2_1 | B rise_capacitance | pF | 0.0021543 | 0.0021404 | +0.65% | 0.13 |
 | ff_n40C_1v95 | kitrap_nand2_1 | B fall_capacitance | pF | 0.0021241 | 0.002123 | +0.05% | 0.01 |
-| ff_n40C_1v95 | kitrap_nand2_1 | leakage !A&!B | nW | 2.0125e-07 | 2.0644e-07 | -2.52% | 0.50 |
-| ff_n40C_1v95 | kitrap_nand2_1 | leakage A&!B | nW | 4.5053e-06 | 4.4902e-06 | +0.34% | 0.07 |
-| ff_n40C_1v95 | kitrap_nand2_1 | leakage !A&B | nW | 6.1167e-06 | 6.1143e-06 | +0.04% | 0.01 |
+| ff_n40C_1v95 | kitrap_nand2_1 | leakage !A&!B | nW | 2.0159e-07 | 2.0644e-07 | -2.35% | 0.47 |
+| ff_n40C_1v95 | kitrap_nand2_1 | leakage A&!B | nW | 4.5045e-06 | 4.4902e-06 | +0.32% | 0.06 |
+| ff_n40C_1v95 | kitrap_nand2_1 | leakage !A&B | nW | 6.117e-06 | 6.1143e-06 | +0.04% | 0.01 |
 | ff_n40C_1v95 | kitrap_nand2_1 | leakage A&B | nW | 0.2271 | 0.2271 | -0.00% | 0.00 |
