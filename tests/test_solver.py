@@ -283,3 +283,60 @@ def test_operating_point_outside_the_tables_by_every_method_is_the_range_error()
     with pytest.raises(SolverError, match=rf"{re.escape(str(OUTSIDE_AT_START))}: device xn \(member 0\) outside "
                                           rf"its table at t = 0 s: Vgs = 1.8000 V, Vds = 1.8000 V"):
         simulate(members, tables, name=str(OUTSIDE_AT_START))
+
+
+# Compiled stamping against NumPy
+
+STAMPS = Path(__file__).parent / "cases" / "engine" / "stamps.sp"
+
+
+def test_compiled_stamps_match_a_dense_numpy_build():
+    from kitrap.solver import GMIN, Batch, _assemble
+
+    members = circuits(STAMPS, [{}, {}])
+    batch = Batch(members, stand_in_tables(members, TableStandIn()), name=str(STAMPS))
+    rng = np.random.default_rng(7)
+    size, nodes, devices = batch.size, batch.node_count + 1, len(batch.terminals)
+    volts = rng.normal(size=(size, nodes))
+    volts[:, -1] = 0.0
+    looked_at = volts[:, batch.terminals] + rng.normal(scale=1e-3, size=(size, devices, 4))
+    current, charge = rng.normal(size=(size, devices, 4)), rng.normal(size=(size, devices, 4))
+    di, dq = rng.normal(size=(size, devices, 4, 4)), rng.normal(size=(size, devices, 4, 4))
+    isources = np.array([[1e-6], [2e-6]])
+    alpha = 2.0 / 1e-12
+    flows, charges = np.zeros((size, nodes)), np.zeros((size, nodes))
+    values = np.zeros((size, batch.value_count))
+    _assemble(volts, batch.terminals, looked_at, current, charge, di, dq, batch.device_slots, batch.resistor_ends,
+              batch.resistor_slots, batch.conductances, batch.capacitor_ends, batch.capacitor_slots,
+              batch.capacitances, batch.gmin_slots, GMIN, alpha, batch.isource_ends, isources, flows, charges,
+              values, True)
+
+    # the same by hand on full node matrices, reduced onto the unknowns at the end
+    unknown_of = batch.held.unknown_of
+    reduce = np.zeros((batch.unknowns, nodes))
+    for node in range(nodes - 1):
+        if unknown_of[node] >= 0:
+            reduce[unknown_of[node], node] = 1.0
+    for member in range(size):
+        matrix, flow, stored = np.zeros((nodes, nodes)), np.zeros(nodes), np.zeros(nodes)
+        moved = volts[member, batch.terminals] - looked_at[member]
+        for d, ends in enumerate(batch.terminals):
+            np.add.at(matrix, (ends[:, None], ends[None, :]), di[member, d] + alpha * dq[member, d])
+            np.add.at(flow, ends, current[member, d] + di[member, d] @ moved[d])
+            np.add.at(stored, ends, charge[member, d] + dq[member, d] @ moved[d])
+        for (a, b), g in zip(batch.resistor_ends, batch.conductances[member]):
+            np.add.at(matrix, ([a, b, a, b], [a, b, b, a]), [g, g, -g, -g])
+            flow[[a, b]] += [g * (volts[member, a] - volts[member, b]), -g * (volts[member, a] - volts[member, b])]
+        for (a, b), c in zip(batch.capacitor_ends, batch.capacitances[member]):
+            np.add.at(matrix, ([a, b, a, b], [a, b, b, a]), alpha * np.array([c, c, -c, -c]))
+            stored[[a, b]] += [c * (volts[member, a] - volts[member, b]), -c * (volts[member, a] - volts[member, b])]
+        matrix[np.arange(nodes - 1), np.arange(nodes - 1)] += GMIN
+        flow[:-1] += GMIN * volts[member, :-1]
+        (plus, minus), = batch.isource_ends
+        flow[plus] += isources[member, 0]
+        flow[minus] -= isources[member, 0]
+        flow[-1] = stored[-1] = 0.0
+        expected = reduce @ matrix @ reduce.T
+        assert np.allclose(batch.pattern.dense(values[member]), expected, rtol=1e-12, atol=0)
+        assert np.allclose(flows[member], flow, rtol=1e-12, atol=1e-300)
+        assert np.allclose(charges[member], stored, rtol=1e-12, atol=1e-300)
