@@ -138,18 +138,19 @@ equal at tt, ss and ff.
 
 ## Stage times
 
-These are the stage times that `.ci/run` printed on a clean clone of commit 437904c, with an empty HOME
-and two worker processes (`KITRAP_WORKERS=2`, the default), on an 8-core machine where one other
-ngspice job ran at the same time (load average about 3).
+These are the stage times that `.ci/run` printed on a clean clone of commit 30e08d0, with an empty HOME
+and two worker processes (`KITRAP_WORKERS=2`, the default), on an 8-core machine with a load average of
+about 1.3 from other jobs. The unit tests include the first compilation of the kernels and the table
+sweeps of the engine tests.
 
 | Stage | Time |
 |---|---|
-| install | 31 s |
-| unit tests (`make test`) | 609 s |
-| characterise (`make lib`, 3 corners, 5 cells, device tables swept afresh, max_capacitance searched) | 1243 s |
-| own checks (`make check`) | 337 s |
-| signoff | 46 s |
-| sum of the stages | 2,266 s |
+| install | 41 s |
+| unit tests (`make test`, 726 passed and 4 expected failures) | 735 s |
+| characterise (`make lib`, 3 corners, 5 cells, device tables swept afresh, max_capacitance searched) | 286 s |
+| own checks (`make check`) | 40 s |
+| signoff | 76 s |
+| sum of the stages | 1,178 s |
 
 ## Benchmark
 
