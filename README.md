@@ -106,12 +106,12 @@ is carried along the derivatives of that lookup instead, which leaves most devic
 or an idle row untouched. A Newton point is taken at the new unknowns with every device carried to
 first order, so no device is looked up twice in one iteration.
 
-The operating point is plain Newton first, then gmin stepping from 1 mS down to the deck's gmin, then
-source stepping. A point that puts a device outside its table counts as not found, and a failure names
-the unknown that did not converge and the stepping that gave up. The point found is polished with a
-few more Newton steps, since what is left of its residual would ring through the trapezoidal steps as
-a capacitive current. The solver then stops at a start that is unstable, such as an idle latch at its
-metastable point, and names the two nodes to set with `.ic`.
+The operating point is plain Newton first, then gmin stepping from 1 mS down to the solver's gmin of
+1e-19 S, then source stepping. A point that puts a device outside its table counts as not found, and a
+failure names the unknown that did not converge and the stepping that gave up. The point found is
+polished with a few more Newton steps, since what is left of its residual would ring through the
+trapezoidal steps as a capacitive current. The solver then stops at a start that is unstable, such as an
+idle latch at its metastable point, and names the two nodes to set with `.ic`.
 
 ngspice runs each deck's points in one process through alterparam and reset, one thread a run, and
 loads only the kit's FET model files of the process (`kit.write_fet_library`). That takes about 0.2 s
