@@ -311,7 +311,7 @@ def test_compiled_stamps_match_a_dense_numpy_build():
               batch.capacitances, batch.gmin_slots, GMIN, alpha, batch.isource_ends, isources, flows, charges,
               values, True)
 
-    # the same by hand on full node matrices, reduced onto the unknowns at the end
+    # the same with NumPy on full node matrices, reduced onto the unknowns at the end
     unknown_of = batch.held.unknown_of
     reduce = np.zeros((batch.unknowns, nodes))
     for node in range(nodes - 1):
