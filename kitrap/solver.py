@@ -301,7 +301,13 @@ class Devices:
             self.arguments = _no_lookup(members)[:8] + (self.looked_at,) + self.stored
 
     def update(self, volts):
-        """Look up the devices that moved, through Python."""
+        """Look up the devices that moved, outside the compiled Newton loop."""
+        if self.compiled:
+            found = _look_up(volts, self.terminals, self.arguments, BYPASS_VOLTS)
+            if found < 0:
+                raise SolverError("the compiled lookup refused the device voltages")
+            self.lookups += found
+            return
         stale = _stale(volts, self.terminals, self.looked_at, BYPASS_VOLTS)
         if stale.size:
             devices = self.table_of_device.size

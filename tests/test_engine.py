@@ -112,3 +112,32 @@ def test_idle_latches_set_by_ic_keep_their_data():
     members = circuits_of(IDLE_SET)
     _, (result,) = simulate(members, tables_of(members), name=str(IDLE_SET))
     assert result["q1"] < 0.01 and result["qb1"] > VDD - 0.01
+
+
+ALL_HELD = ROOT / "tests" / "cases" / "engine" / "all_held.sp"
+
+
+def test_circuit_without_unknowns_looks_its_devices_up(tmp_path):
+    from kitrap import kit, ngspice
+
+    text = ALL_HELD.read_text().replace(
+        ".tran", f'.lib "{kit.write_fet_library("tt", tmp_path / "models")}" tt\n.temp 25\n.tran', 1)
+    deck = tmp_path / ALL_HELD.name
+    deck.write_text(text)
+    members = circuits_of(deck)
+    _, (ours,) = simulate(members, tables_of(members), name=str(deck))
+    (reference,) = ngspice.run_points(deck, [{}], workers=1, folder=tmp_path / "ngspice")
+    assert reference["drain"] < -1e-5
+    assert ours["drain"] == pytest.approx(reference["drain"], rel=0.01)
+
+
+def test_pivoting_solve_of_every_point_gives_the_same_chain(chain, monkeypatch):
+    # a pivot ratio above 1 fails every pivot of the compiled loop, which sends each time point to the
+    # Python loop and SciPy's pivoting LU
+    deck, members, tables = chain
+    _, direct = simulate(members, tables, name=str(deck))
+    monkeypatch.setattr(solver, "PIVOT_RATIO", 2.0)
+    _, pivoting = simulate(members, tables, name=str(deck))
+    for ours, reference in zip(direct, pivoting):
+        for name, value in reference.items():
+            assert ours[name] == pytest.approx(value, rel=1e-6), name
