@@ -7,6 +7,7 @@
 .param slew=${slew} load=${load} window=${window}
 .param ramp={slew/0.6} start=${start}
 ${levels}
+${latches}
 
 * supplies
 Vvpwr vpwr 0 {vdd}
@@ -17,6 +18,7 @@ ${inputs}
 Vref ref 0 PWL(0 0 {start} 0 {start+ramp} {vdd})
 
 Xdut ${ports} ${cell}
+${ic}
 Cload ${output} 0 {load}
 
 * The run goes one step past the window, because for some run lengths ngspice's last time point falls

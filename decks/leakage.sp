@@ -5,6 +5,7 @@
 
 .param vdd=${vdd}
 ${levels}
+${latches}
 
 * supplies
 * We read the leakage in the ground source, turned round so that its current has the sign of the
@@ -18,6 +19,7 @@ Vvgnd 0 vgnd 0
 ${inputs}
 
 Xdut ${ports} ${cell}
+${ic}
 
 * ngspice's trapezoidal steps ring about its operating point by a few tenths of a pA, which is 5% of
 * an off inv_1 read at one instant, so the deck integrates with gear. The default gmin of 1 pS across

@@ -7,6 +7,7 @@
 .param slew=${slew}
 .param ramp={slew/0.6} start=${start}
 ${levels}
+${latches}
 
 * supplies
 Vvpwr vpwr 0 {vdd}
@@ -16,6 +17,7 @@ Vvgnd vgnd 0 0
 ${inputs}
 
 Xdut ${ports} ${cell}
+${ic}
 Cload ${output} 0 ${load}
 
 .tran ${step} ${tstop}

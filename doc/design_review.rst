@@ -53,8 +53,10 @@ part and its test exist.
      - A bench lists the measures that may be missing, the captured value is read at a fixed time,
        and the bracket runs from -2 ns to +2 ns with both ends simulated first. Results keep their
        sign.
-     - The setup and hold bisection of the leaf flip-flops, with a negative hold and a bracket with
-       no failing end. Pending as ``cells/setup_hold_bisection``.
+     - ``tests/test_sequential.py``: the kit's dfxtp_1 holds at -0.3 to -0.6 ns in ngspice (a
+       bracket from 0 would end near 0), a bench whose captured value goes unread stops, and
+       ``tests/test_search.py`` stops on a bracket that has no failing end. The constraint gate in CI
+       holds every sampled setup and hold to ngspice's own search.
    * - 5
      - A read with the opposite data written before it had a split of -113 mV at SAE, and a word line
        80 ps late gave no split at all, yet DOUT was right and inside the 10% pushout.
@@ -62,7 +64,9 @@ part and its test exist.
      - A probe passes only with the register output within 10%, a split of at least 100 mV on
        reads, and on writes the new value stored with every other word unchanged. ADDR setup is the
        larger of reads and writes.
-     - The probe criterion of the slice bisections. Pending as ``slice/setup/ADDR`` and the other
+     - For the register output, ``tests/test_sequential.py``, whose probe verdicts fail a captured
+       value off its rail and a CLK to Q delay just past 10% on either side. The split and the
+       written words belong to the slice's probes, pending as ``slice/setup/ADDR`` and the other
        setup and hold rows.
    * - 6
      - 252 bisections of 13 runs for each slice corner came to 7 to 20 hours on 2 cores.
@@ -139,8 +143,9 @@ part and its test exist.
      - The points of a table run as one batch in lockstep, each with its own bracket. A bracket
        without a passing and a failing end is doubled, at most four times, before the run stops and
        names it. The reference delay is taken at a separation beyond both full ramps plus 2 ns.
-     - The setup and hold bisection of the leaf flip-flops on dfxtp_1, with a bracket that only a
-       doubling opens and one that none opens. Pending as ``review/bisection_brackets``.
+     - ``tests/test_sequential.py``, where a flop behind a filter on D needs a setup of 2.1 ns that
+       only a doubling reaches, and the reference delay is taken beyond both full ramps plus 2 ns, and ``tests/test_search.py``, where the search runs every member in each batch, opens a
+       bracket at the fourth doubling and stops naming one that the fourth does not open.
    * - 15
      - A sense-input trap serves all 16 rows. Four neighbours, two values and two writes each, with 16
        reads after every write, make 4,352 cycles, about 47 minutes of ngspice and 141 at three times
@@ -687,8 +692,9 @@ faults were shown. The reviewer did not run our solver at ss or ff, the 1,000-st
        1e10). Decks of the flip-flops and the slice set ``.ic`` on both nodes of every latch, for both
        engines.
      - ``tests/test_engine.py``, where ``tests/cases/engine/idle_column.sp`` must stop with that error
-       and the same cells set by ``.ic`` keep their data. The decks' part is pending as
-       ``review/latch_start``.
+       and the same cells set by ``.ic`` keep their data. The flip-flop decks set both nodes of both
+       latches from the cell list, and a list without all four fails (``tests/test_sequential.py``).
+       The slice's decks are pending as ``review/latch_start``.
    * - 19
      - A reference worker still runs one ngspice process a deck. Each process loads the cut-down
        library in 0.15 to 0.29 s against 8 to 11 s for the kit's whole section, but the plan says a

@@ -32,12 +32,18 @@ class CellSpec:
     source: str                      # "kit" or a path under cells/
     footprint: str
     output: str
-    function: Function
+    function: Function               # of the output, or of the next state of a flip-flop
     ports: list[str] = field(default_factory=list)
+    clock: str | None = None         # a flip-flop's clock, rising edge
+    latches: dict[str, str] = field(default_factory=dict)   # node -> master, !master, slave or !slave
 
     @property
     def inputs(self) -> list[str]:
         return [port for port in self.ports if port.lower() not in SUPPLIES and port != self.output]
+
+    @property
+    def data(self) -> list[str]:
+        return [pin for pin in self.inputs if pin != self.clock]
 
 
 @dataclass
@@ -46,6 +52,8 @@ class Grid:
     load: list[float]                # pF
     max_transition: float            # ns
     load_limit: float                # pF, upper end of the max_capacitance search
+    constraint: list[float] | None = None   # ns, data and clock transitions of setup, hold and pulse width
+    load_points: int | None = None   # points of each cell's own load index, as many as load when not given
 
 
 def load_cells(path: Path = Path("cells/cells.toml")) -> tuple[Grid, dict[str, CellSpec]]:
@@ -56,14 +64,66 @@ def load_cells(path: Path = Path("cells/cells.toml")) -> tuple[Grid, dict[str, C
     grid = read_grid(data.get("grid"), path)
     specs = {}
     for entry in data["cell"]:
-        spec = CellSpec(entry["name"], entry["source"], entry["footprint"], entry["output"],
-                        Function(entry["function"]))
-        spec.ports = subckt_ports(cell_text(spec), spec.name)
-        missing = [pin for pin in spec.function.pins + [spec.output] if pin not in spec.ports]
-        if missing:
-            raise NetlistError(f"cell {spec.name}: pins {missing} are not ports of its netlist")
+        spec = read_cell(entry, path)
+        if spec.clock and grid.constraint is None:
+            raise KitrapError(f"cell list {path}: flip-flop {spec.name} needs a constraint index in [grid]")
         specs[spec.name] = spec
     return grid, specs
+
+
+FLOP_KEYS = {"clock", "next_state", "latches"}
+LATCH_ROLES = ("master", "!master", "slave", "!slave")
+
+
+def read_cell(entry: dict, path) -> CellSpec:
+    name = entry.get("name", "?")
+    where = f"cell list {path}: cell {name}"
+    known = {"name", "source", "footprint", "output", "function"} | FLOP_KEYS
+    unknown = sorted(set(entry) - known)
+    if unknown:
+        raise KitrapError(f"{where}: unknown keys {unknown}")
+    flop = "clock" in entry
+    needed = ["name", "source", "footprint", "output"] + (["next_state", "latches"] if flop else ["function"])
+    missing = [key for key in needed if key not in entry]
+    if missing:
+        raise KitrapError(f"{where}: no {', '.join(missing)}")
+    if flop and "function" in entry:
+        raise KitrapError(f"{where}: a flip-flop's output follows its state, so it takes next_state, not function")
+    if not flop and (FLOP_KEYS & set(entry)):
+        raise KitrapError(f"{where}: next_state and latches belong to a flip-flop, which names its clock")
+
+    spec = CellSpec(name, entry["source"], entry["footprint"], entry["output"],
+                    Function(entry["next_state"] if flop else entry["function"]))
+    spec.ports = subckt_ports(cell_text(spec), spec.name)
+    named = spec.function.pins + [spec.output] + ([entry["clock"]] if flop else [])
+    absent = [pin for pin in named if pin not in spec.ports]
+    if absent:
+        raise NetlistError(f"cell {spec.name}: pins {absent} are not ports of its netlist")
+    if flop:
+        spec.clock = entry["clock"]
+        if spec.function.pins != spec.data or spec.function.text.strip() != spec.data[0]:
+            raise KitrapError(f"{where}: next_state {spec.function.text!r} must name the one data input, "
+                              f"which is {spec.data}")
+        spec.latches = read_latches(entry["latches"], spec, where)
+    return spec
+
+
+def read_latches(latches, spec: CellSpec, where: str) -> dict[str, str]:
+    """Latch nodes of a flip-flop, which every deck sets with .ic; each must be an inner node of its netlist."""
+    from .spice import flatten
+    if not isinstance(latches, dict) or not latches:
+        raise KitrapError(f"{where}: latches must map inner nodes to {', '.join(LATCH_ROLES)}")
+    odd = {node: role for node, role in latches.items() if role not in LATCH_ROLES}
+    if odd:
+        raise KitrapError(f"{where}: latch roles {odd} are not among {', '.join(LATCH_ROLES)}")
+    roles = sorted(latches.values())
+    if roles != sorted(LATCH_ROLES):
+        raise KitrapError(f"{where}: latches name {roles}, not each of {', '.join(LATCH_ROLES)} once")
+    nodes = set(flatten(cell_deck(spec), top=spec.name.lower()).nodes)
+    absent = [node for node in latches if node.lower() not in nodes]
+    if absent:
+        raise NetlistError(f"{where}: latch nodes {absent} are not inner nodes of its netlist")
+    return {node.lower(): role for node, role in latches.items()}
 
 
 def read_grid(entry, path) -> Grid:
@@ -72,24 +132,31 @@ def read_grid(entry, path) -> Grid:
         raise KitrapError(f"cell list {path}: no [grid] table")
     try:
         grid = Grid([float(v) for v in entry["transition"]], [float(v) for v in entry["load"]],
-                    float(entry["max_transition"]), float(entry["load_limit"]))
+                    float(entry["max_transition"]), float(entry["load_limit"]),
+                    [float(v) for v in entry["constraint"]] if "constraint" in entry else None,
+                    entry.get("load_points"))
     except KeyError as missing:
         raise KitrapError(f"{where} has no {missing.args[0]}") from None
     except (TypeError, ValueError) as error:
         raise KitrapError(f"{where}: {error}") from None
-    for name in ("transition", "load"):
+    for name in ("transition", "load", "constraint"):
         index = getattr(grid, name)
+        if index is None:
+            continue
         if len(index) < 2 or index[0] <= 0 or any(later <= earlier for earlier, later in zip(index, index[1:])):
             raise KitrapError(f"{where} {name} must be two or more positive values in increasing order")
+    points = grid.load_points
+    if points is not None and (isinstance(points, bool) or not isinstance(points, int) or points < 2):
+        raise KitrapError(f"{where} load_points must be a whole number of two or more, not {points!r}")
     if not grid.max_transition > 0 or not grid.load_limit > grid.load[0]:
         raise KitrapError(f"{where} needs a positive max_transition and a load_limit above the first load")
     return grid
 
 
 def cell_grid(grid: Grid, max_capacitance: float) -> Grid:
-    """The cell's own load index, geometric from the grid's first load to its max_capacitance, with as many
-    points as the grid's."""
-    first, count = grid.load[0], len(grid.load)
+    """The cell's own load index, geometric from the grid's first load to its max_capacitance, in load_points
+    points, or as many as the grid's loads."""
+    first, count = grid.load[0], grid.load_points or len(grid.load)
     if not max_capacitance > first:
         raise MeasureError(f"max_capacitance {max_capacitance:g} pF is not above the first load {first:g} pF")
     ratio = (max_capacitance / first) ** (1 / (count - 1))
@@ -160,9 +227,27 @@ def deck_fields(spec: CellSpec, corner, netlist: Path, title: str, folder: Path)
     """Fields shared by the cell decks. The models are the kit's FET models alone, written beside the decks."""
     ports = " ".join(SUPPLIES.get(port.lower(), port.lower()) for port in spec.ports)
     models = kit.write_fet_library(corner.process, Path(folder) / "models")
+    latches, ic = latch_lines(spec)
     return dict(title=title, models=models, process=corner.process, netlist=netlist.resolve(),
                 temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", ports=ports, cell=spec.name,
-                output=spec.output.lower(), start=f"{START:g}", step=f"{STEP:g}")
+                output=spec.output.lower(), start=f"{START:g}", step=f"{STEP:g}", latches=latches, ic=ic)
+
+
+def latch_lines(spec: CellSpec) -> tuple[str, str]:
+    """A flip-flop's latch levels as parameters, and the .ic that starts each latch node at its level. Every
+    latch of a flip-flop is idle in some state, and an idle latch has no operating point of its own."""
+    if not spec.clock:
+        return "", ""
+    levels = {"master": "{master*vdd}", "!master": "{(1-master)*vdd}", "slave": "{slave*vdd}",
+              "!slave": "{(1-slave)*vdd}"}
+    ic = ".ic " + " ".join(f"v(xdut.{node})={levels[role]}" for node, role in spec.latches.items())
+    return ".param master=0 slave=0", ic
+
+
+def latch_params(clock: bool, data: bool, state: bool) -> dict:
+    """Latch levels of a flip-flop holding state, with its clock and data input at these levels: the master
+    follows the data input while the clock is low and holds the state while it is high."""
+    return {"master": int(state if clock else data), "slave": int(state)}
 
 
 def ramp_sources(pins: list[str]) -> tuple[str, str]:
@@ -242,7 +327,16 @@ class ArcPoint:
 
 
 def arc_points(spec: CellSpec, grid: Grid) -> list[ArcPoint]:
+    """Every point of every table, and each side state in which the pin's edge moves the output. A
+    flip-flop's one arc is its clock's rising edge, with the data input at each level and the state
+    opposite."""
     points = []
+    if spec.clock:
+        for data in (True, False):
+            for row in range(len(grid.transition)):
+                for column in range(len(grid.load)):
+                    points.append(ArcPoint(spec.clock, ((spec.data[0], data),), True, data, row, column))
+        return points
     for pin in spec.inputs:
         for side in spec.function.sensitising(pin):
             for input_rises in (True, False):
@@ -264,6 +358,9 @@ def arc_params(spec: CellSpec, grid: Grid, point: ArcPoint, transition=None, loa
             start = end = int(levels[pin])
         params[f"{pin.lower()}_from"] = start
         params[f"{pin.lower()}_to"] = end
+    if spec.clock:
+        data = bool(levels[spec.data[0]])
+        params.update(latch_params(False, data, not data))
     return params
 
 
@@ -419,7 +516,11 @@ def arc_tables(spec: CellSpec, grid: Grid, points: list[ArcPoint], results: list
                                                            grid.load[point.column], window)
     arcs = []
     for pin in spec.inputs:
+        if spec.clock and pin != spec.clock:
+            continue
         arc = Arc(related_pin=pin, timing_sense=spec.function.sense(pin))
+        if spec.clock:
+            arc.timing_type, arc.timing_sense = "rising_edge", "non_unate"
         for output_rises in (True, False):
             delays = [[0.0] * len(grid.load) for _ in grid.transition]
             transitions = [[0.0] * len(grid.load) for _ in grid.transition]
@@ -514,6 +615,9 @@ def pincap_deck(spec: CellSpec, corner, netlist: Path, grid: Grid, pin: str, fol
 
 
 def pincap_points(spec: CellSpec, pin: str) -> list[tuple[dict, bool]]:
+    if spec.clock:
+        from .sequential import flop_pincap_points
+        return flop_pincap_points(spec, pin)
     points = []
     for side in spec.function.states(exclude=(pin,)):
         for rises in (True, False):
@@ -595,15 +699,28 @@ def characterise_cell(spec: CellSpec, corner, netlist: Path, grid: Grid, engine:
         rise = max(capacitance_pf(r["charge"], True, corner.vdd, where) for (_, up), r in zip(cases, results) if up)
         fall = max(capacitance_pf(r["charge"], False, corner.vdd, where)
                    for (_, up), r in zip(cases, results) if not up)
-        pins.append(Pin(pin, "input", capacitance=max(rise, fall), rise_capacitance=rise, fall_capacitance=fall))
-    pins.append(Pin(spec.output, "output", function=spec.function.text, max_capacitance=max_capacitance,
-                    arcs=arcs))
+        pins.append(Pin(pin, "input", capacitance=max(rise, fall), rise_capacitance=rise, fall_capacitance=fall,
+                        clock=pin == spec.clock))
+    function = "IQ" if spec.clock else spec.function.text
+    pins.append(Pin(spec.output, "output", function=function, max_capacitance=max_capacitance, arcs=arcs))
 
     deck = leakage_deck(spec, corner, netlist, folder)
-    states = list(spec.function.states())
-    results = run_deck(deck, [{f"{pin.lower()}_level": int(level) for pin, level in state.items()}
-                              for state in states], engine, tables)
-    leakage = [Leakage(when(state), leakage_nw(result["supply"], corner.vdd, where))
-               for state, result in zip(states, results)]
+    states = leakage_states(spec)
+    results = run_deck(deck, [params for _, params in states], engine, tables)
+    leakage = [Leakage(state, leakage_nw(result["supply"], corner.vdd, where))
+               for (state, _), result in zip(states, results)]
 
-    return Cell(spec.name, footprint_area(spec.footprint), pins, leakage)
+    cell = Cell(spec.name, footprint_area(spec.footprint), pins, leakage)
+    if spec.clock:
+        from .sequential import characterise_flop
+        characterise_flop(cell, spec, corner, netlist, grid, engine, tables, folder)
+    return cell
+
+
+def leakage_states(spec: CellSpec) -> list[tuple[str, dict]]:
+    """Each state's when and its deck parameters."""
+    if spec.clock:
+        from .sequential import flop_leakage_states
+        return flop_leakage_states(spec)
+    return [(when(state), {f"{pin.lower()}_level": int(level) for pin, level in state.items()})
+            for state in spec.function.states()]

@@ -97,6 +97,23 @@ def run_job(job: Job, grid: Grid, engine: str, build: Path, log=None) -> Library
                    job.corner.temp, cells, default_max_transition=grid.max_transition)
 
 
+def run_jobs(jobs: list[Job], grid: Grid, engine: str, build: Path, log) -> list[Library]:
+    """The corner jobs on a pool of worker processes, as many as KITRAP_WORKERS, in the order given. A job
+    that fails stops the run with its own error once the others have ended."""
+    from concurrent.futures import ProcessPoolExecutor
+    from multiprocessing import get_context
+
+    from .ngspice import default_workers
+
+    workers = min(default_workers(), len(jobs))
+    if workers <= 1 or log is not sys.stdout:
+        return [run_job(job, grid, engine, build, log) for job in jobs]
+    # spawned, not forked, because the parent may hold threads and compiled state
+    with ProcessPoolExecutor(max_workers=workers, mp_context=get_context("spawn")) as pool:
+        futures = [pool.submit(run_job, job, grid, engine, build) for job in jobs]
+        return [future.result() for future in futures]
+
+
 def library_path(configuration: str, corner: str, build: Path) -> Path:
     return build / "lib" / configuration / f"{corner}.lib"
 
@@ -145,8 +162,7 @@ def characterise(corner_file: Path, build: Path, engine: str = "kitrap", generat
     grid, jobs = plan(corner_file, cell_file)
     omitted = left_out(pending)
     libraries = []
-    for job in jobs:
-        library = run_job(job, grid, engine, build, log)
+    for job, library in zip(jobs, run_jobs(jobs, grid, engine, build, log)):
         library.generator = generator
         kept = []
         for cell in library.cells:

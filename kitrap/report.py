@@ -10,10 +10,13 @@ from .errors import KitrapError
 
 RELATIVE = 0.05
 ABSOLUTE_NS = 0.002
+CONSTRAINT_NS = 0.005
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER = ("rise_power", "fall_power")
 CAPACITANCE = ("rise_capacitance", "fall_capacitance")
 ENGINES = ("kitrap", "ngspice")
+CONSTRAINTS = {"setup_rising": "setup", "hold_rising": "hold", "min_pulse_width": "pulse"}
+EDGES = {"setup": ("rise", "fall"), "hold": ("rise", "fall"), "pulse": ("high", "low")}
 
 
 @dataclass(frozen=True)
@@ -21,9 +24,10 @@ class Entry:
     corner: str
     cell: str
     pin: str                     # related pin of a table, the input of a capacitance, the state of a leakage
-    figure: str                  # table name, rise_capacitance, fall_capacitance or leakage
-    slew: float | None           # ns
-    load: float | None           # pF
+    figure: str                  # table name, rise_capacitance, fall_capacitance, leakage, or a constraint
+                                 # such as "hold rise" or "pulse high"
+    slew: float | None           # ns, the data slew of setup and hold and the clock slew of a pulse
+    load: float | None           # pF, or the clock slew (ns) of setup and hold
     ours: float
     reference: float             # ngspice
     unit: str
@@ -37,10 +41,17 @@ class Entry:
         return _ratio(100.0 * self.difference, self.reference)
 
     @property
+    def constraint(self) -> bool:
+        return self.figure.split()[0] in EDGES
+
+    @property
     def bound(self) -> float | None:
-        """5% or 2 ps for delay and transition, 5% for capacitance and leakage, none for energy."""
-        if self.figure in TIMING:
+        """5% or 2 ps for delay, transition and pulse width, 5 ps for setup and hold, 5% for capacitance and
+        leakage, none for energy."""
+        if self.figure in TIMING or self.figure.startswith("pulse "):
             return max(RELATIVE * abs(self.reference), ABSOLUTE_NS)
+        if self.constraint:
+            return CONSTRAINT_NS
         if self.figure in POWER:
             return None
         return RELATIVE * abs(self.reference)
@@ -88,6 +99,12 @@ def compare_cells(corner: str, ours, reference) -> list[Entry]:
 
         arcs = _matched(_arcs(mine, where), _arcs(theirs, where), f"{where}: arcs of pin {name}")
         for key, (my_arc, their_arc) in arcs.items():
+            if key[1] in CONSTRAINTS:
+                kind = CONSTRAINTS[key[1]]
+                for table, edge in zip(("rise_constraint", "fall_constraint"), EDGES[kind]):
+                    entries += _table_entries(corner, ours.name, name, f"{kind} {edge}", getattr(my_arc, table),
+                                              getattr(their_arc, table), "ns", f"{where}: {key[1]} {table}")
+                continue
             for figure in TIMING + POWER:
                 unit = "pJ" if figure in POWER else "ns"
                 entries += _table_entries(corner, ours.name, key[0], figure, getattr(my_arc, figure),
@@ -122,15 +139,17 @@ def _table_entries(corner, cell, pin, figure, ours, reference, unit, where) -> l
     for engine, table in zip(ENGINES, (ours, reference)):
         if table is None:
             raise KitrapError(f"{where}: no table from {engine}")
-        if len(table.values) != len(table.index_1) or any(len(row) != len(table.index_2) for row in table.values):
+        if len(table.values) != len(table.index_1) or any(len(row) != max(len(table.index_2), 1)
+                                                          for row in table.values):
             raise KitrapError(f"{where}: the table from {engine} does not match its own indices")
     if ours.index_1 != reference.index_1 or ours.index_2 != reference.index_2:
         raise KitrapError(f"{where}: ours is {len(ours.index_1)} by {len(ours.index_2)} on "
                           f"{ours.index_1} by {ours.index_2}, ngspice's {len(reference.index_1)} by "
                           f"{len(reference.index_2)} on {reference.index_1} by {reference.index_2}")
+    columns = reference.index_2 or [None]
     return [Entry(corner, cell, pin, figure, slew, load, ours.values[row][column],
                   reference.values[row][column], unit)
-            for row, slew in enumerate(reference.index_1) for column, load in enumerate(reference.index_2)]
+            for row, slew in enumerate(reference.index_1) for column, load in enumerate(columns)]
 
 
 # both engines on the written netlists
@@ -216,7 +235,8 @@ def _timing_row(entry: Entry) -> str:
 def report_text(entries: list[Entry], command: str, commit: str, csv_path: Path) -> str:
     timing = [entry for entry in entries if entry.figure in TIMING]
     power = [entry for entry in entries if entry.figure in POWER]
-    single = [entry for entry in entries if entry.slew is None]
+    constraints = [entry for entry in entries if entry.constraint]
+    single = [entry for entry in entries if entry.figure in CAPACITANCE or entry.figure == "leakage"]
     if not timing:
         raise KitrapError("compare: no delay or transition entry to report")
 
@@ -252,6 +272,21 @@ def report_text(entries: list[Entry], command: str, commit: str, csv_path: Path)
             lines.append(f"| {corner} | {cell} | {pin} | {figure} | {len(group)} | {entry.slew:.4g} | "
                          f"{entry.load:.4g} | {entry.ours:.5f} | {entry.reference:.5f} | {entry.percent:+.2f}% | "
                          f"{entry.difference * 1e3:+.3f} |")
+
+    if constraints:
+        lines += ["", "## Setup, hold and pulse width", "",
+                  f"Both engines ran the same lockstep search on the same probe deck. The bound is "
+                  f"{CONSTRAINT_NS * 1e3:g} ps for setup and hold and the larger of {100 * RELATIVE:g}% and "
+                  f"{ABSOLUTE_NS * 1e3:g} ps for pulse widths. The slews are the data's and the clock's (ns), "
+                  f"and a pulse has the clock's alone.", "",
+                  "| corner | cell | constraint | entries | slews ns | ours ns | ngspice ns | error ps | share |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        for (corner, cell, figure), group in _groups(
+                constraints, lambda entry: (entry.corner, entry.cell, entry.figure)).items():
+            entry = worst(group)
+            slews = f"{entry.slew:g}" + ("" if entry.load is None else f" / {entry.load:g}")
+            lines.append(f"| {corner} | {cell} | {figure} | {len(group)} | {slews} | {entry.ours:.5f} | "
+                         f"{entry.reference:.5f} | {entry.difference * 1e3:+.2f} | {entry.share:.2f} |")
 
     lines += ["", "## Pin capacitance and leakage", "",
               f"The share is of {100 * RELATIVE:g}% of ngspice's value.", "",

@@ -656,7 +656,7 @@ def _add_shunt_and_hold(unknowns, residual, values, diagonal_slots, shunt, hold_
                 values[member, diagonal_slots[unknown]] += shunt
         for k in range(hold_rows.size):
             row = hold_rows[k]
-            residual[member, row] += hold_weight * (unknowns[member, row] - hold_targets[k])
+            residual[member, row] += hold_weight * (unknowns[member, row] - hold_targets[member, k])
             values[member, diagonal_slots[row]] += hold_weight
 
 
@@ -795,7 +795,7 @@ class Transient:
         self.residual = np.zeros((size, batch.unknowns))
         self.step = np.zeros((size, batch.unknowns))
         self.no_rows = np.zeros(0, dtype=np.int64)
-        self.no_targets = np.zeros(0)
+        self.no_targets = np.zeros((batch.size, 0))
         self.no_outside = np.zeros((size, devices), dtype=bool)
         self.lookup = batch.devices.arguments if batch.devices is not None else _no_lookup(size)
         self.counters = np.zeros(5, dtype=np.int64)
@@ -925,34 +925,49 @@ class Transient:
             state = polished or state
         if np.any(state.outside):
             raise batch.range_error(state.outside, state.volts, 0.0)
-        self._check_stable(state, isources)
+        for member in self._patterns(ic):
+            self._check_stable(state, isources, member)
         return state
 
-    def _check_stable(self, state, isources):
+    def _patterns(self, ic) -> list[int]:
+        """The first member of each distinct set of .ic values; members that share their .ic share their
+        latches' start, so one of them stands for the rest."""
+        if not ic:
+            return [0]
+        seen, members = set(), []
+        for member, values in enumerate(ic):
+            key = tuple(values.values())
+            if key not in seen:
+                seen.add(key)
+                members.append(member)
+        return members
+
+    def _check_stable(self, state, isources, member=0):
         """Stop at a start that any disturbance leaves, such as an idle latch at its metastable point. From
         there each engine would fall to a side of its own rounding's choosing.
 
-        The members of a batch share their topology and their .ic, which is what leaves a latch idle, so
-        the first member stands for all: a dense solve of the modes costs about 0.3 s at 300 unknowns.
+        The members of a batch share their topology, and those that share their .ic values share the state of
+        their latches, so one member stands for each set of values: a dense solve of the modes costs about
+        0.3 s at 300 unknowns.
         """
         from scipy.linalg import eig, eigvals
 
         batch = self.batch
         if batch.unknowns == 0:
             return
-        looked_at, stored = self.lookup[8], self.lookup[9:13]
-        flows, charges = np.zeros_like(self.flows), np.zeros_like(self.charges)
+        one = slice(member, member + 1)
+        looked_at, stored = self.lookup[8][one], [array[one] for array in self.lookup[9:13]]
+        flows, charges = np.zeros_like(self.flows[one]), np.zeros_like(self.charges[one])
         matrices = []
         for alpha in (0.0, 1.0):
-            values = np.zeros_like(self.values)
-            _assemble(state.volts[:1], batch.terminals, looked_at, *stored, batch.device_slots, batch.resistor_ends,
-                      batch.resistor_slots, batch.conductances, batch.capacitor_ends, batch.capacitor_slots,
-                      batch.capacitances, batch.gmin_slots, GMIN, alpha, batch.isource_ends, isources, flows,
-                      charges, values, True)
+            values = np.zeros_like(self.values[one])
+            _assemble(state.volts[one], batch.terminals, looked_at, *stored, batch.device_slots,
+                      batch.resistor_ends, batch.resistor_slots, batch.conductances, batch.capacitor_ends,
+                      batch.capacitor_slots, batch.capacitances, batch.gmin_slots, GMIN, alpha, batch.isource_ends,
+                      isources[one], flows, charges, values, True)
             matrices.append(values)
-        member = 0
-        conductance = batch.pattern.dense(matrices[0][member])
-        capacitance = batch.pattern.dense(matrices[1][member]) - conductance
+        conductance = batch.pattern.dense(matrices[0][0])
+        capacitance = batch.pattern.dense(matrices[1][0]) - conductance
         rates = eigvals(-conductance, capacitance)
         if np.any(np.isfinite(rates) & (rates.real > STABLE_RATE)):
             rates, shapes = eig(-conductance, capacitance)
@@ -1052,12 +1067,13 @@ class Transient:
         return rows, scale * targets, weight
 
     def _hold(self, ic):
-        """.ic values as a strong conductance to each value while the operating point is found."""
-        if not ic:
+        """.ic values as a strong conductance to each value while the operating point is found; ic holds one
+        {node: volts} a member, all on the same nodes."""
+        if not ic or not ic[0]:
             return None
         batch = self.batch
-        rows, targets = [], []
-        for node, value in ic.items():
+        rows = []
+        for node in ic[0]:
             if node not in batch.node_index:
                 raise SolverError(f"{batch.name}: .ic names node {node}, which the circuit lacks")
             full = batch.node_index[node]
@@ -1065,8 +1081,8 @@ class Transient:
             if unknown < 0 or batch.held.root_node[full] != full:
                 raise SolverError(f"{batch.name}: .ic sets node {node}, which a voltage source holds")
             rows.append(unknown)
-            targets.append(value)
-        return np.array(rows, dtype=np.int64), np.array(targets, dtype=float), HOLD_WEIGHT
+        targets = np.array([[values[node] for node in ic[0]] for values in ic], dtype=float)
+        return np.array(rows, dtype=np.int64), targets, HOLD_WEIGHT
 
     def run(self, tstop: float, tmax: float | None = None, ic=None) -> Waveforms:
         batch = self.batch
@@ -1173,7 +1189,12 @@ def simulate(circuits, tables, name="<deck>", options=None) -> tuple[Waveforms, 
     first = circuits[0]
     if first.tran is None:
         raise SolverError(f"{name}: no .tran line")
-    ic = first.ic if first.ic else None
+    nodes = list(first.ic)
+    for member, circuit in enumerate(circuits):
+        if list(circuit.ic) != nodes:
+            raise SolverError(f"{name}: member {member} sets .ic on {sorted(circuit.ic)}, member 0 on "
+                              f"{sorted(nodes)}; the members of a batch set the same nodes")
+    ic = [circuit.ic for circuit in circuits] if nodes else None
     waves = Transient(batch).run(first.tran.tstop, first.tran.tmax, ic)
 
     # members whose measures differ (a VAL or AT from a member's own params) are evaluated alone

@@ -142,6 +142,19 @@ def test_own_grid_is_geometric_up_to_max_capacitance(tmp_path):
     assert own.transition == grid.transition and grid.load[-1] == 0.1813
 
 
+def test_own_grid_takes_its_number_of_points(tmp_path):
+    grid = read_grid_text(tmp_path, GRID + "load_points = 11\n")
+    own = cell_grid(grid, 0.09)
+    assert len(own.load) == 11 and own.load[0] == 0.0005 and own.load[-1] == 0.09
+    assert len(grid.load) == 7
+
+
+@pytest.mark.parametrize("value", ["1", "2.5", "true", '"11"'])
+def test_garbled_load_points_fail(tmp_path, value):
+    with pytest.raises(KitrapError, match="load_points must be a whole number of two or more"):
+        read_grid_text(tmp_path, GRID + f"load_points = {value}\n")
+
+
 def test_max_capacitance_below_the_first_load_fails(tmp_path):
     with pytest.raises(MeasureError, match="not above the first load"):
         cell_grid(read_grid_text(tmp_path, GRID), 0.0005)

@@ -261,3 +261,41 @@ def test_written_max_capacitance(tmp_path, text, message):
     else:
         with pytest.raises(KitrapError, match=message):
             written_max_capacitance(path, spec)
+
+
+# flip-flop constraints
+
+def flop(shift=0.0) -> Cell:
+    """A made-up flop whose setup, hold and pulse entries all differ, shifted by the engine that 'ran' it."""
+    index = [0.01, 0.5, 1.5]
+    square = [[0.1 + 0.01 * row + 0.001 * column + shift for column in range(3)] for row in range(3)]
+    hold = [[-value for value in row] for row in square]
+    data = Pin("D", "input", capacitance=0.001, rise_capacitance=0.001, fall_capacitance=0.001, arcs=[
+        Arc("CLK", "setup_rising", rise_constraint=Table(index, index, square),
+            fall_constraint=Table(index, index, square)),
+        Arc("CLK", "hold_rising", rise_constraint=Table(index, index, hold), fall_constraint=Table(index, index, hold))])
+    clock = Pin("CLK", "input", capacitance=0.001, rise_capacitance=0.001, fall_capacitance=0.001, clock=True, arcs=[
+        Arc("CLK", "min_pulse_width", rise_constraint=Table(index, [], [[0.2 + shift], [0.3], [0.4]]),
+            fall_constraint=Table(index, [], [[0.25], [0.35], [0.45]]))])
+    output = inverter().pins[1]
+    output = Pin("Q", "output", function="IQ", arcs=[replace(output.arcs[0], related_pin="CLK",
+                                                                timing_type="rising_edge")])
+    return Cell("flop", 20.0, [clock, data, output], [Leakage("!CLK&!D&!Q", 0.01)])
+
+
+def test_setup_and_hold_take_five_picoseconds_and_pulses_five_percent():
+    entries = compare_cells("tt", flop(0.004), flop())
+    setup = [entry for entry in entries if entry.figure == "setup rise"]
+    hold = [entry for entry in entries if entry.figure == "hold fall"]
+    pulses = [entry for entry in entries if entry.figure == "pulse high"]
+    assert len(setup) == len(hold) == 9 and len(pulses) == 3
+    assert all(entry.share == pytest.approx(0.8) for entry in setup)
+    assert pulses[0].share == pytest.approx(0.004 / 0.01) and pulses[0].load is None
+    assert max(entry.share for entry in compare_cells("tt", flop(0.006), flop()) if entry.constraint) > 1
+
+
+def test_report_lists_the_worst_of_each_constraint(tmp_path):
+    entries = compare_cells("tt", flop(0.003), flop()) + compare_cells("tt", inverter(1.01), inverter())
+    text = report_text(entries, "kitrap compare", "abc1234", tmp_path / "cells.csv")
+    assert "## Setup, hold and pulse width" in text
+    assert "| tt | flop | hold rise | 9 |" in text and "| tt | flop | pulse low | 3 |" in text

@@ -114,6 +114,31 @@ def test_idle_latches_set_by_ic_keep_their_data():
     assert result["q1"] < 0.01 and result["qb1"] > VDD - 0.01
 
 
+IDLE_PARAMS = ROOT / "tests" / "cases" / "engine" / "idle_column_params.sp"
+
+
+def test_each_member_keeps_the_data_of_its_own_ic():
+    members = circuits_of(IDLE_PARAMS, [{"stored": 1}, {"stored": 0}, {"stored": 1}])
+    _, results = simulate(members, tables_of(members), name=str(IDLE_PARAMS))
+    assert [result["q1"] > VDD - 0.01 for result in results] == [True, False, True]
+    assert [result["qb1"] < 0.01 for result in results] == [True, False, True]
+
+
+def test_a_member_whose_ic_leaves_a_latch_idle_stops_the_batch():
+    members = circuits_of(IDLE_PARAMS, [{"stored": 1}, {"stored": 1}, {"stored": 0.5}])
+    with pytest.raises(solver.SolverError, match=r"the operating point is unstable, a disturbance on xrow1\.qb? and "
+                                                 r"xrow1\.qb? \(member 2\)"):
+        simulate(members, tables_of(members), name=str(IDLE_PARAMS))
+
+
+def test_members_that_set_other_nodes_stop_the_batch():
+    members = circuits_of(IDLE_PARAMS, [{"stored": 1}]) + circuits_of(IDLE_SET)
+    members[1].ic.pop("xrow3.qb")
+    with pytest.raises(solver.SolverError, match=r"member 1 sets .ic on .*; the members of a batch set the same "
+                                                 r"nodes"):
+        simulate(members, tables_of(members), name=str(IDLE_PARAMS))
+
+
 ALL_HELD = ROOT / "tests" / "cases" / "engine" / "all_held.sp"
 
 

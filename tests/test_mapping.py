@@ -11,6 +11,7 @@ from kitrap.checks import mapping
 from kitrap.errors import KitrapError
 
 ROOT = Path(__file__).parents[1]
+CASES = Path(__file__).parent / "cases" / "mapping"
 _spec = importlib.util.spec_from_file_location("liberty_sample", Path(__file__).parent / "cases" / "liberty_sample.py")
 sample = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(sample)
@@ -45,8 +46,39 @@ def test_library_with_flop_maps_registers(tmp_path):
     assert list(findings) == []
     registered = [note for note in findings.notes if note.startswith("adder4_registered:")]
     assert registered and "14 kitrap_dff_1" in registered[0]
+    counter = [note for note in findings.notes if note.startswith("counter4:")]
+    assert counter and "4 kitrap_dff_1" in counter[0]
     assert "dfflibmap -liberty" in (tmp_path / "work" / "adder4_registered.ys").read_text()
+    assert "dfflibmap -liberty" in (tmp_path / "work" / "counter4.ys").read_text()
     assert "dfflibmap" not in (tmp_path / "work" / "adder4.ys").read_text()
+
+
+def test_counter_maps_on_hand_written_flop_library(tmp_path):
+    findings = mapping.check_mapping(CASES / "flop_cells.lib", tmp_path / "work")
+    assert list(findings) == []
+    counter = [note for note in findings.notes if note.startswith("counter4:")]
+    assert counter and "4 case_dff_1" in counter[0]
+    mapped = (tmp_path / "work" / "counter4.mapped.v").read_text()
+    assert mapped.count("case_dff_1 ") == 4
+    assert "$_" not in mapped
+    assert "sta finished" in (tmp_path / "work" / "counter4.sta.log").read_text()
+
+
+def test_counter_on_flop_without_output_function_fails(tmp_path):
+    text = (CASES / "flop_cells.lib").read_text().replace('function : "IQ";', "")
+    path = tmp_path / "flop_without_q.lib"
+    path.write_text(text)
+    findings = mapping.check_mapping(path, tmp_path / "work")
+    assert any(line.startswith("yosys: ERROR: FF counter4.") and "cannot be legalized" in line for line in findings)
+    assert any(line.startswith("yosys: exit status 1") and "counter4.yosys.log" in line for line in findings)
+
+
+def test_counter_skipped_without_flop(tmp_path):
+    path = written(tmp_path, [sample.inverter(), sample.nand2(), sample.buffer()])
+    findings = mapping.check_mapping(path, tmp_path / "work")
+    assert list(findings) == []
+    assert any("counter4" in note and "skipped" in note for note in findings.notes)
+    assert not (tmp_path / "work" / "counter4.ys").exists()
 
 
 def test_garbled_library_fails(tmp_path):

@@ -460,8 +460,17 @@ def test_listed_miss_must_keep_its_stated_error():
 
 def test_listed_key_that_matches_several_rows_fails():
     report = _report_with([3.0, 3.0], labels=["random", "random"])
-    passed, lines = judge(report, {f"miss/playback/ff_-40/cgd/{DEVICE}/random": 3.0})
+    passed, lines = judge(report, {f"miss/playback/ff_-40/cgd/{DEVICE}/random_vg0.000_vb0.000": 3.0})
     assert not passed and "matches 2 rows" in lines[0]
+
+
+def test_misses_that_share_a_label_are_keyed_by_their_bias():
+    report = _report_with([3.0, 5.0], labels=["forward body", "forward body"])
+    report.rows[1].point = Point(report.rows[1].point.instance, "capacitance", "forward body", (0.0, -0.5, 0.0, -0.6))
+    base = f"miss/playback/ff_-40/cgd/{DEVICE}/forward_body"
+    listed = {f"{base}_vg0.000_vb0.000": 3.0, f"{base}_vg-0.500_vb-0.600": 5.0}
+    assert judge(report, listed)[0] is True
+    assert judge(report, {base: 3.0})[0] is False
 
 
 def test_listed_key_that_no_longer_misses_fails():

@@ -13,6 +13,8 @@ from kitrap.errors import KitrapError
 DESIGNS = Path(__file__).parent / "designs"
 COMBINATIONAL = ("adder4", DESIGNS / "adder4.v")
 REGISTERED = ("adder4_registered", DESIGNS / "adder4_registered.v")
+COUNTER = ("counter4", DESIGNS / "counter4.v")
+SEQUENTIAL = (REGISTERED, COUNTER)
 
 _CELL = re.compile(r'\bcell\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{')
 _PIN = re.compile(r'\bpin\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{\s*direction\s*:\s*"?(\w+)"?')
@@ -141,13 +143,13 @@ def check_mapping(liberty_path, workdir) -> Findings:
     findings = Findings()
     designs = [COMBINATIONAL]
     if flops:
-        designs.append(REGISTERED)
+        designs += SEQUENTIAL
     else:
-        findings.notes.append(f"{liberty_path.name} holds no ff cell, so dfflibmap and the registered design "
-                              f"were skipped")
+        findings.notes.append(f"{liberty_path.name} holds no ff cell, so dfflibmap and the designs with "
+                              f"registers ({', '.join(top for top, _ in SEQUENTIAL)}) were skipped")
 
     for top, design in designs:
-        problems, mapped = synthesise(liberty_path, workdir, top, design, flops and top == REGISTERED[0])
+        problems, mapped = synthesise(liberty_path, workdir, top, design, (top, design) in SEQUENTIAL)
         findings += problems
         if any(line.startswith("yosys: exit status") for line in problems):
             # ABC's &nf mapper crashes on a library without a buffer ("ABC failed with status B")

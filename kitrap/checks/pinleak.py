@@ -4,10 +4,10 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..characterise import (capacitance_pf, leakage_deck, leakage_nw, pincap_deck, pincap_points, run_deck)
+from ..characterise import (capacitance_pf, leakage_deck, leakage_nw, leakage_states, pincap_deck, pincap_points,
+                            run_deck)
 from ..errors import KitrapError
 from ..libread import read
-from ..logic import when
 
 BOUND = 0.05
 
@@ -65,12 +65,10 @@ def check_cell(spec, corner, library_path: Path, netlist: Path, grid, folder: Pa
             rows.append(Row(corner.name, spec.name, f"{pin} {name}", "pF", ours, reference))
 
     deck = leakage_deck(spec, corner, netlist, folder)
-    states = list(spec.function.states())
-    results = run_deck(deck, [{f"{pin.lower()}_level": int(level) for pin, level in state.items()}
-                              for state in states], "ngspice")
+    states = leakage_states(spec)
+    results = run_deck(deck, [params for _, params in states], "ngspice")
     written = {group.attributes.get("when", "").strip('"'): group for group in cell.find("leakage_power")}
-    for state, result in zip(states, results):
-        condition = when(state)
+    for (condition, _), result in zip(states, results):
         if condition not in written:
             raise KitrapError(f"{library_path}: {spec.name} has no leakage_power when {condition}")
         ours = written_value(written[condition], "value", f"{library_path} {spec.name} leakage {condition}")

@@ -501,10 +501,15 @@ LISTED_RATIO = re.compile(r"(\d+(?:\.\d+)?) times the (?:\d+% )?bound")
 LISTED_SPREAD = 0.1
 
 
-def miss_key(report: Report, row: Row) -> str:
+def miss_key(report: Report, row: Row, biased: bool = False) -> str:
+    """The row's key on the pending list. Where misses of one device and quantity share a label, each key
+    also carries the gate and body bias (V) of its point."""
     instance = row.point.instance
     device = f"{instance.model}_w{instance.w:g}_l{instance.l:g}_ad{instance.ad:g}_as{instance.as_:g}"
     label = row.point.label.replace(" ", "_")
+    if biased:
+        _, gate, _, body = row.point.bias
+        label += f"_vg{gate:.3f}_vb{body:.3f}"
     return f"{LISTED}{report.process}_{report.temp:g}/{row.quantity}/{device}/{label}"
 
 
@@ -525,10 +530,15 @@ def listed_misses(pending: Path = PENDING) -> dict[str, float | None]:
 def judge(report: Report, listed: dict) -> tuple[bool, list[str]]:
     """A miss passes only when its own row is listed with the error it still has, within a tenth."""
     lines, passed = [], True
+    shared: dict[str, int] = {}
+    for row in report.rows:
+        if not row.passed:
+            shared[miss_key(report, row)] = shared.get(miss_key(report, row), 0) + 1
     missed: dict[str, list[Row]] = {}
     for row in report.rows:
         if not row.passed:
-            missed.setdefault(miss_key(report, row), []).append(row)
+            key = miss_key(report, row, biased=shared[miss_key(report, row)] > 1)
+            missed.setdefault(key, []).append(row)
     for key, rows in sorted(missed.items()):
         if key not in listed:
             passed = False

@@ -70,6 +70,62 @@ def _playback_stage(corner_file: Path, build: Path):
     return run_for_corners(corner_file, build)
 
 
+def _constraints_stage(corner_file: Path, build: Path):
+    from . import constraints
+    grid, jobs = plan(corner_file)
+    omitted = left_out()
+    rows, lines = [], []
+    for job in jobs:
+        path = library_path(job.configuration, job.corner.name, build)
+        folder = build / "checks" / "decks" / job.corner.name
+        for spec in job.cells:
+            if not spec.clock:
+                continue
+            if (job.configuration, spec.name, job.corner.name) in omitted:
+                lines.append(f"{job.corner.name} {spec.name}: left out of the library, as signoff/pending lists")
+                continue
+            netlist = netlist_path(job.corner.name, spec.name, build)
+            rows += constraints.check_flop(spec, job.corner, path, netlist, grid, folder)
+
+    misses = constraints.failures(rows)
+    lines.append(f"{len(rows)} figures of the fixed sample (each setup and hold edge at data/clock slews "
+                 f"{constraints.sample_text(grid.constraint)}, both pulse widths at clock slews "
+                 f"{', '.join(f'{grid.constraint[column]:g}' for column in constraints.PULSE_COLUMNS)} ns), "
+                 f"{len(misses)} missed")
+    lines += [("miss: " if not row.passed else "") + row.text() for row in rows]
+    return not misses, "\n".join(lines)
+
+
+def _paths_stage(corner_file: Path, build: Path):
+    from . import paths
+    _, jobs = plan(corner_file)
+    omitted = left_out()
+    path = paths.DEFAULT
+    results, failures = [], []
+    for job in jobs:
+        try:
+            held = {spec.name for spec in job.cells}
+            missing = [cell for cell in path.cells if cell not in held]
+            if missing:
+                raise KitrapError(f"configuration {job.configuration} holds no {', '.join(missing)}, which the "
+                                  f"timed path {path.text()} needs")
+            dropped = [cell for cell in path.cells if (job.configuration, cell, job.corner.name) in omitted]
+            if dropped:
+                raise KitrapError(f"{', '.join(dropped)} left out of the library, as signoff/pending lists")
+            liberty = library_path(job.configuration, job.corner.name, build)
+            netlists = {cell: netlist_path(job.corner.name, cell, build) for cell in path.cells}
+            folder = build / "checks" / "paths" / job.configuration / job.corner.name
+            results.append(paths.check_corner(liberty, job.corner, netlists, folder, path))
+        except KitrapError as error:
+            failures.append(f"{job.configuration} {job.corner.name}: could not run: {error}")
+
+    text = paths.report(results, path) + "".join(f"{line}\n" for line in failures)
+    folder = build / "checks" / "paths"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.txt").write_text(text)
+    return not failures and all(result.passed for result in results), text.rstrip()
+
+
 def run_all(corner_file: Path, trap_file: Path, build: Path) -> int:
     _, jobs = plan(corner_file)
     check_characterised(corner_file, jobs, build)
@@ -78,5 +134,7 @@ def run_all(corner_file: Path, trap_file: Path, build: Path) -> int:
         _stage("table playback", _playback_stage, corner_file, build),
         _stage("trap shift", _trap_stage, trap_file, build),
         _stage("mapping", _mapping_stage, corner_file, build),
+        _stage("constraints", _constraints_stage, corner_file, build),
+        _stage("timed paths", _paths_stage, corner_file, build),
     ]
     return 0 if all(results) else 1

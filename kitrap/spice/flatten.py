@@ -10,7 +10,7 @@ from .parser import Deck, Element, Where
 from .sources import Dc, Pulse, Pwl
 from .values import EXPRESSION, Expression, ExpressionError
 
-MOS_MODEL = re.compile(r"sky130_fd_pr__(nfet|pfet)_01v8(_hvt|_lvt)?")
+MOS_MODEL = re.compile(r"sky130_fd_pr__((nfet|pfet)_01v8(_hvt|_lvt)?|special_nfet_01v8)")
 MOS_PARAMETERS = ("w", "l", "nf", "ad", "as", "pd", "ps", "m")
 GROUND = ("0", "gnd")
 

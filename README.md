@@ -4,8 +4,8 @@ kitrap characterises a small SRAM slice of our own, and the leaf cells it is bui
 process at corners that the kit does not ship. A corner combines process, supply and temperature with
 single oxide traps placed on chosen transistors, each of which raises the threshold of its device. The
 goal is Liberty that OpenSTA and Yosys read, with the read access time, the cycle time and the setup and
-hold of address, data and write enable. Today the leaf cells are characterised at three corners, and the
-slice is not drawn yet (`signoff/pending` lists every part that is still missing).
+hold of address, data and write enable. Today the leaf cells, flip-flops among them, are characterised at
+three corners, and the slice is not drawn yet (`signoff/pending` lists every part that is still missing).
 
 The numbers come from our own transient solver, which runs the same SPICE decks as ngspice over device
 tables that ngspice sweeps once for each device, process and temperature. ngspice runs every deck as the
@@ -30,7 +30,7 @@ used throughout), and these tools.
 | ngspice 45 | device sweeps and reference runs |
 | Numba (from PyPI, into `build/venv`) | compiles the solver's table lookup, Newton loop and sparse LU |
 | yosys | reads every written library and maps a small design onto it |
-| OpenSTA (`sta`) | reads the written Liberty |
+| OpenSTA (`sta`) | reads the written Liberty, times a path through it and reads back its SDF |
 | iverilog | runs the Verilog models |
 | `signoff` | the sign-off command, which judges the written views |
 
@@ -62,6 +62,20 @@ the same decks in ngspice instead of our solver. `--build` names another folder 
 written, and `kitrap check` and `kitrap compare` take the same `--build` to read what was written there.
 The Makefile passes `BUILD` and `CORNERS` on (`make lib BUILD=build/x`).
 
+A flip-flop (kitrap_dff_1, and the kit's dfxtp_1 as its reference) names its clock, its data input and the
+four nodes of its two latches in `cells/cells.toml`. Every deck of a flip-flop sets those nodes with `.ic`
+to the state it needs, in both engines, because a latch that holds has no operating point of its own.
+CLK to Q is a rising_edge arc with the flop storing the opposite of D. Setup and hold of both D edges
+are 3 by 3 tables over the data and clock slews of the kit's constraint index, and min_pulse_width of
+CLK high and low is taken at the same clock slews for each captured value, the longer being written. All
+of them come from one search on one probe deck (`decks/flop_probe.sp`), in which every point runs as a
+member of one batch of our solver, each with its own bracket: -2 to +2 ns for setup and hold, 0 to 2 ns
+for a pulse, both ends run first, and a bracket without a passing and a failing end doubled at most four
+times before the corner stops and names it. A probe passes when Q, read 2 ns after the capturing clock
+ramp, is within a tenth of the supply of its rail and its CLK to Q is within 10% of the delay at a
+relaxed separation (both full ramps plus 2 ns). The search stops below 1 ps and writes the passing end,
+with its sign. Leakage of a flip-flop is taken in three states (`!CLK&!D&!Q`, `!CLK&D&Q`, `CLK&!D&Q`).
+
 The own checks run on what `kitrap characterise` wrote, and each stage prints PASS or FAIL with its time
 (`make check`, which runs `kitrap check corners/ci.toml`):
 
@@ -70,7 +84,9 @@ The own checks run on what `kitrap characterise` wrote, and each stage prints PA
 | pin capacitance and leakage | one point of each against a direct ngspice run | 5% |
 | table playback | drain and body current, Cgg and Cgd of every device table, off the grid and at biases recorded from a nand2 transient, against ngspice operating points and AC runs | 1% or 1 nA, 2% |
 | trap shift | the delay shift of the arc that about 300 traps move in kitrap_nand2_1 and kitrap_inv_1, against ngspice with the offset computed from the kit's model card | same sign, 25%, 10 times the scatter |
-| mapping | Yosys maps a small adder onto each written library | no error or warning |
+| constraints | setup and hold of both D edges at data/clock slews 0.5/0.5 and 1.5/0.01 ns, and both pulse widths at a 0.5 ns clock, of every flip-flop at every corner, against ngspice's own search on the same probe deck | 5 ps, and 5% or 2 ps |
+| timed paths | a kitrap_dff_1, kitrap_inv_1, kitrap_nand2_1, kitrap_inv_1 and a capturing kitrap_dff_1, with no wires: OpenSTA's data arrival and setup slack from the written Liberty against ngspice on the flat netlists of the same cells, for both data edges; OpenSTA also writes the path's SDF and reads it back | 10%, no warning |
+| mapping | Yosys maps a small adder, a registered adder and a 4-bit counter (with dfflibmap and abc) onto each written library | no error or warning |
 
 Delays and slews between grid points are signoff's arcs check, not ours. `kitrap compare` (`make
 compare`) is the report of our solver's error, and gates nothing. It runs both engines on the same decks
