@@ -37,11 +37,15 @@ def characterise(args, argv) -> int:
 
 
 def compare(args, argv) -> int:
+    from .flow import left_out, plan
     from .report import compare_corners, write_cells_report, write_csv
     started = time.time()
     entries = compare_corners(args.corners, args.build)
+    _, jobs = plan(args.corners)
+    omitted = [f"{spec.name} at {job.corner.name}" for job in jobs for spec in job.cells
+               if (job.configuration, spec.name, job.corner.name) in left_out()]
     grid_points = write_csv(args.build / "reports" / "cells.csv", entries)
-    path = write_cells_report(args.output, entries, command_line(argv), commit(), grid_points)
+    path = write_cells_report(args.output, entries, command_line(argv), commit(), grid_points, omitted)
     for written in (path, grid_points):
         print(f"wrote {written}")
     print(f"compare: {time.time() - started:.0f} s")

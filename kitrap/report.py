@@ -154,14 +154,21 @@ def _table_entries(corner, cell, pin, figure, ours, reference, unit, where) -> l
 
 # both engines on the written netlists
 def compare_corners(corner_file: Path, build: Path, cell_file: Path = Path("cells/cells.toml"),
-                    log=None) -> list[Entry]:
+                    log=None, pending: Path = Path("signoff/pending")) -> list[Entry]:
+    """Cells that the pending list leaves out of a library are not compared there."""
     from .characterise import characterise_cell
-    from .flow import check_characterised, corner_tables, library_path, netlist_path, plan
+    from .flow import check_characterised, corner_tables, left_out, library_path, netlist_path, plan
 
     grid, jobs = plan(corner_file, cell_file)
     check_characterised(corner_file, jobs, build)
+    omitted = left_out(pending)
     entries, done = [], set()
     for job in jobs:
+        for spec in job.cells:
+            if (job.configuration, spec.name, job.corner.name) in omitted:
+                print(f"  {job.corner.name} {spec.name} left out of the library, as signoff/pending lists",
+                      file=log or sys.stdout, flush=True)
+                done.add((job.corner.name, spec.name))
         specs = [spec for spec in job.cells if (job.corner.name, spec.name) not in done]
         if not specs:
             continue
@@ -232,7 +239,8 @@ def _timing_row(entry: Entry) -> str:
             f"{entry.percent:+.2f}% | {entry.difference * 1e3:+.3f} | {entry.share:.2f} |")
 
 
-def report_text(entries: list[Entry], command: str, commit: str, csv_path: Path) -> str:
+def report_text(entries: list[Entry], command: str, commit: str, csv_path: Path, omitted=()) -> str:
+    """omitted names each cell and corner that the pending list leaves out, which has no entry."""
     timing = [entry for entry in entries if entry.figure in TIMING]
     power = [entry for entry in entries if entry.figure in POWER]
     constraints = [entry for entry in entries if entry.constraint]
@@ -247,6 +255,8 @@ def report_text(entries: list[Entry], command: str, commit: str, csv_path: Path)
              f"every grid point of every table. The error is ours less ngspice's, and its share is of the "
              f"larger of {100 * RELATIVE:g}% and {ABSOLUTE_NS * 1e3:g} ps. This report gates nothing, and "
              f"every entry stands in `{csv_path}`.", "",
+             *([f"Left out of their libraries, as `signoff/pending` lists, and not compared: "
+                f"{', '.join(omitted)}.", ""] if omitted else []),
              "| cell | corner | pin | table | slew ns | load pF | ours ns | ngspice ns | error | error ps | share |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for cell, group in _groups(timing, lambda entry: entry.cell).items():
@@ -299,8 +309,9 @@ def report_text(entries: list[Entry], command: str, commit: str, csv_path: Path)
     return "\n".join(lines) + "\n"
 
 
-def write_cells_report(path: Path, entries: list[Entry], command: str, commit: str, csv_path: Path) -> Path:
-    text = report_text(entries, command, commit, csv_path)
+def write_cells_report(path: Path, entries: list[Entry], command: str, commit: str, csv_path: Path,
+                       omitted=()) -> Path:
+    text = report_text(entries, command, commit, csv_path, omitted)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

@@ -299,3 +299,10 @@ def test_report_lists_the_worst_of_each_constraint(tmp_path):
     text = report_text(entries, "kitrap compare", "abc1234", tmp_path / "cells.csv")
     assert "## Setup, hold and pulse width" in text
     assert "| tt | flop | hold rise | 9 |" in text and "| tt | flop | pulse low | 3 |" in text
+
+
+def test_report_names_the_cells_left_out(tmp_path):
+    entries = compare_cells("tt", inverter(1.01), inverter())
+    text = report_text(entries, "kitrap compare", "abc1234", tmp_path / "cells.csv", ["nand3 at ff"])
+    assert "and not compared: nand3 at ff." in text
+    assert "not compared" not in report_text(entries, "kitrap compare", "abc1234", tmp_path / "cells.csv")
