@@ -24,9 +24,9 @@ Xdut ${ports} ${cell}
 ${ic}
 Cload ${output} 0 {load}
 
-* With its default largest step, ngspice stopped with "timestep too small" at the very end of some runs in
-* which Q never moved, so the step is held to 50 ps.
-.tran ${step} {window+${step}} 0 50p
+* ngspice stopped with "timestep too small" at the very end of some runs whose end fell on a whole number
+* of print steps, so the window puts it halfway between two.
+.tran ${step} {window+${step}}
 .meas tran captured FIND v(${output}) AT={check}
 .meas tran clock_to_q TRIG v(${clock}) VAL={0.5*vdd} RISE=1 TARG v(${output}) VAL={0.5*vdd} CROSS=1
 .end

@@ -5,10 +5,11 @@ read at a fixed time after the capturing edge, holds the right value and its CLK
 of the delay at a relaxed separation, which lies beyond both full input ramps plus 2 ns.
 """
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .characterise import (DECKS, PINCAP_LOAD, START, CellSpec, Grid, deck_fields, fill_path, latch_params,
+from .characterise import (DECKS, PINCAP_LOAD, START, STEP, CellSpec, Grid, deck_fields, fill_path, latch_params,
                            run_deck, write_deck)
 from .errors import MeasureError
 from .results import Arc, Cell, Table
@@ -177,7 +178,7 @@ def probe_deck(spec: CellSpec, corner, netlist: Path, grid: Grid, folder: Path, 
 def run_probes(deck: Path, cases: list[tuple[Probe, float]], engine: str, tables) -> list[dict]:
     """One batch; every member runs to the latest reading time of the batch."""
     params = [probe_params(probe, value) for probe, value in cases]
-    window = max(entry["check"] for entry in params)
+    window = (math.ceil(max(entry["check"] for entry in params) / STEP) + 0.5) * STEP
     return run_deck(deck, [{**entry, "window": window} for entry in params], engine, tables, MAY_FAIL)
 
 

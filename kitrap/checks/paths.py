@@ -19,7 +19,7 @@ TIMING_SCRIPT = FOLDER / "timing.tcl"
 DECK = FOLDER / "path.sp"
 
 BOUND = 0.10                     # OpenSTA against ngspice, relative
-PERIOD = 2.0                     # ns
+PERIOD = 1.0                     # ns, near twice the least period at ss, so that 10% of the slack stays tight
 CLOCK_SLEW = 0.5                 # ns, 20-80%, a grid slew
 DATA_SLEW = 0.5                  # ns, at the launching flop's D
 RESOLUTION = 0.001               # ns, where the search for the least period stops
