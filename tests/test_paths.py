@@ -206,7 +206,7 @@ def test_wrong_start_state_fails(monkeypatch, no_deck, tmp_path):
 
 # OpenSTA on the kit's Liberty, with made-up ngspice figures
 def close_to_opensta(*arguments, **keywords):
-    figures = {"rise": paths.Figures(0.50, 1.45), "fall": paths.Figures(0.51, 1.43)}
+    figures = {"rise": paths.Figures(0.50, paths.PERIOD - 0.52), "fall": paths.Figures(0.51, paths.PERIOD - 0.545)}
     return figures, {}
 
 
