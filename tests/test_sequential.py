@@ -156,44 +156,41 @@ def test_a_flop_without_a_clock_is_no_flop():
 
 
 # searches in ngspice
+def ngspice_search(spec, corner, grid, tmp_path, probe, **keywords) -> float:
+    netlist = write_netlist(spec, corner, tmp_path)
+    return find(spec, corner, netlist, grid, "ngspice", None, tmp_path / "decks", [probe], **keywords)[probe]
+
+
+def case_flop(name):
+    return read_cell({**DFF, "name": name, "source": str(CASES / f"{name}.sp")}, "case")
+
+
 @pytest.mark.ngspice
 def test_the_kit_flop_holds_below_zero(cells, tt, tmp_path):
     grid, specs = cells
-    spec = specs["sky130_fd_sc_hd__dfxtp_1"]
-    netlist = write_netlist(spec, tt, tmp_path)
-    probe = Probe("hold", False, 1.5, 0.01, 2, 0)
-    found = find(spec, tt, netlist, grid, "ngspice", None, tmp_path / "decks", [probe])
-    assert -0.6e-9 < found[probe] < -0.3e-9
+    found = ngspice_search(specs["sky130_fd_sc_hd__dfxtp_1"], tt, grid, tmp_path, Probe("hold", False, 1.5, 0.01, 2, 0))
+    assert -0.6e-9 < found < -0.3e-9
 
 
 @pytest.mark.ngspice
 def test_a_clock_that_never_reaches_the_flop_stops_the_search(cells, tt, tmp_path):
     grid, _ = cells
-    spec = read_cell({**DFF, "name": "dff_clock_open", "source": str(CASES / "dff_clock_open.sp")}, "case")
-    netlist = write_netlist(spec, tt, tmp_path)
-    probe = Probe("setup", True, 0.5, 0.5, 1, 1)
     with pytest.raises(MeasureError, match=r"dff_clock_open at tt_025C_1v80: setup of D rising, .* the clock does "
                                            r"not reach the flop's output"):
-        find(spec, tt, netlist, grid, "ngspice", None, tmp_path / "decks", [probe])
+        ngspice_search(case_flop("dff_clock_open"), tt, grid, tmp_path, Probe("setup", True, 0.5, 0.5, 1, 1))
 
 
 @pytest.mark.ngspice
 def test_a_missing_measure_that_the_bench_does_not_list_is_an_error(cells, tt, tmp_path):
     grid, specs = cells
-    spec = specs["kitrap_dff_1"]
-    netlist = write_netlist(spec, tt, tmp_path)
-    probe = Probe("setup", False, 0.5, 0.5, 1, 1)
     with pytest.raises(MeasureError, match=r"measure captured (failed|was not printed)"):
-        find(spec, tt, netlist, grid, "ngspice", None, tmp_path / "decks", [probe],
-             template=CASES / "probe_late_reading.sp")
+        ngspice_search(specs["kitrap_dff_1"], tt, grid, tmp_path, Probe("setup", False, 0.5, 0.5, 1, 1),
+                       template=CASES / "probe_late_reading.sp")
 
 
 @pytest.mark.ngspice
 def test_a_bracket_that_only_a_doubling_opens(cells, tt, tmp_path):
     # the filter on D delays its falling edge past the first bracket's +2 ns
     grid, _ = cells
-    spec = read_cell({**DFF, "name": "dff_slow_data", "source": str(CASES / "dff_slow_data.sp")}, "case")
-    netlist = write_netlist(spec, tt, tmp_path)
-    probe = Probe("setup", False, 1.5, 1.5, 2, 2)
-    found = find(spec, tt, netlist, grid, "ngspice", None, tmp_path / "decks", [probe])
-    assert 2e-9 < found[probe] < 2.3e-9
+    found = ngspice_search(case_flop("dff_slow_data"), tt, grid, tmp_path, Probe("setup", False, 1.5, 1.5, 2, 2))
+    assert 2e-9 < found < 2.3e-9

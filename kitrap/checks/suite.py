@@ -23,7 +23,9 @@ def _stage(name, function, *args):
     return passed
 
 
-def _pinleak_stage(corner_file: Path, build: Path):
+def _each_cell(corner_file: Path, build: Path, check, flops_only: bool = False):
+    """check(spec, corner, library, netlist, grid, folder) on every written cell; its rows, and a line for each
+    cell that the pending list leaves out."""
     grid, jobs = plan(corner_file)
     omitted = left_out()
     rows, lines = [], []
@@ -31,11 +33,18 @@ def _pinleak_stage(corner_file: Path, build: Path):
         path = library_path(job.configuration, job.corner.name, build)
         folder = build / "checks" / "decks" / job.corner.name
         for spec in job.cells:
+            if flops_only and not spec.clock:
+                continue
             if (job.configuration, spec.name, job.corner.name) in omitted:
                 lines.append(f"{job.corner.name} {spec.name}: left out of the library, as signoff/pending lists")
                 continue
             netlist = netlist_path(job.corner.name, spec.name, build)
-            rows += pinleak.check_cell(spec, job.corner, path, netlist, grid, folder)
+            rows += check(spec, job.corner, path, netlist, grid, folder)
+    return grid, rows, lines
+
+
+def _pinleak_stage(corner_file: Path, build: Path):
+    _, rows, lines = _each_cell(corner_file, build, pinleak.check_cell)
 
     misses = pinleak.failures(rows)
     worst = pinleak.worst(rows)
@@ -72,20 +81,7 @@ def _playback_stage(corner_file: Path, build: Path):
 
 def _constraints_stage(corner_file: Path, build: Path):
     from . import constraints
-    grid, jobs = plan(corner_file)
-    omitted = left_out()
-    rows, lines = [], []
-    for job in jobs:
-        path = library_path(job.configuration, job.corner.name, build)
-        folder = build / "checks" / "decks" / job.corner.name
-        for spec in job.cells:
-            if not spec.clock:
-                continue
-            if (job.configuration, spec.name, job.corner.name) in omitted:
-                lines.append(f"{job.corner.name} {spec.name}: left out of the library, as signoff/pending lists")
-                continue
-            netlist = netlist_path(job.corner.name, spec.name, build)
-            rows += constraints.check_flop(spec, job.corner, path, netlist, grid, folder)
+    grid, rows, lines = _each_cell(corner_file, build, constraints.check_flop, flops_only=True)
 
     misses = constraints.failures(rows)
     lines.append(f"{len(rows)} figures of the fixed sample (each setup and hold edge at data/clock slews "
