@@ -29,7 +29,7 @@ def characterise(args, argv) -> int:
     from .flow import characterise as run
     started = time.time()
     written = run(args.corners, engine=args.engine, build=args.build, generator=command_line(argv),
-                  log=sys.stdout, cell_file=args.cells)
+                  log=sys.stdout, cell_file=args.cells, pool=True)
     for path in written:
         print(f"wrote {path}")
     print(f"characterise: {time.time() - started:.0f} s")

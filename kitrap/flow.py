@@ -10,7 +10,7 @@ from . import traps
 from .characterise import (CellSpec, Grid, cell_deck, cell_text, characterise_cell, load_cells,
                            measure_max_capacitance)
 from .errors import CornerError, KitrapError
-from .results import Library
+from .results import Cell, Library
 
 
 @dataclass
@@ -86,32 +86,50 @@ def run_job(job: Job, grid: Grid, engine: str, build: Path, log=None) -> Library
     log = log or sys.stdout
     netlists = {spec.name: write_netlist(spec, job.corner, build) for spec in job.cells}
     tables = corner_tables(list(netlists.values()), job.corner, build) if engine == "kitrap" else None
-    folder = build / "decks" / job.corner.name
-    cells = []
-    for spec in job.cells:
-        print(f"  {job.corner.name} {spec.name}", file=log, flush=True)
-        netlist = netlists[spec.name]
-        limit = measure_max_capacitance(spec, job.corner, netlist, grid, engine, tables, folder)
-        cells.append(characterise_cell(spec, job.corner, netlist, grid, engine, tables, folder, limit))
+    cells = [run_cell(spec, job.corner, netlists[spec.name], grid, engine, build, tables, log) for spec in job.cells]
+    return library_of(job, grid, cells)
+
+
+def run_cell(spec: CellSpec, corner, netlist: Path, grid: Grid, engine: str, build: Path, tables=None,
+             log=None) -> Cell:
+    """One cell at one corner. Without tables given, our solver reads its devices' tables from the cache."""
+    log = log or sys.stdout
+    if engine == "kitrap" and tables is None:
+        tables = corner_tables([netlist], corner, build)
+    folder = build / "decks" / corner.name
+    print(f"  {corner.name} {spec.name}", file=log, flush=True)
+    limit = measure_max_capacitance(spec, corner, netlist, grid, engine, tables, folder)
+    return characterise_cell(spec, corner, netlist, grid, engine, tables, folder, limit)
+
+
+def library_of(job: Job, grid: Grid, cells: list) -> Library:
     return Library(f"kitrap_{job.configuration}_{job.corner.name}", job.corner.process, job.corner.vdd,
                    job.corner.temp, cells, default_max_transition=grid.max_transition)
 
 
-def run_jobs(jobs: list[Job], grid: Grid, engine: str, build: Path, log) -> list[Library]:
-    """The corner jobs on a pool of worker processes, as many as KITRAP_WORKERS, in the order given. A job
-    that fails stops the run with its own error once the others have ended."""
+def run_jobs(jobs: list[Job], grid: Grid, engine: str, build: Path, log, pool: bool = False) -> list[Library]:
+    """Every corner job, one after the other. With pool and more than one worker (KITRAP_WORKERS), the
+    netlists and device tables of every corner are made first, and then each cell at each corner runs on a
+    pool of worker processes. A cell that fails stops the run with its own error once the others have
+    ended."""
     from concurrent.futures import ProcessPoolExecutor
     from multiprocessing import get_context
 
     from .ngspice import default_workers
 
-    workers = min(default_workers(), len(jobs))
-    if workers <= 1 or log is not sys.stdout:
+    workers = default_workers()
+    if not pool or workers <= 1:
         return [run_job(job, grid, engine, build, log) for job in jobs]
+    netlists = []
+    for job in jobs:
+        netlists.append({spec.name: write_netlist(spec, job.corner, build) for spec in job.cells})
+        if engine == "kitrap":
+            corner_tables(list(netlists[-1].values()), job.corner, build)
     # spawned, not forked, because the parent may hold threads and compiled state
     with ProcessPoolExecutor(max_workers=workers, mp_context=get_context("spawn")) as pool:
-        futures = [pool.submit(run_job, job, grid, engine, build) for job in jobs]
-        return [future.result() for future in futures]
+        futures = [[pool.submit(run_cell, spec, job.corner, made[spec.name], grid, engine, build)
+                    for spec in job.cells] for job, made in zip(jobs, netlists)]
+        return [library_of(job, grid, [future.result() for future in cells]) for job, cells in zip(jobs, futures)]
 
 
 def library_path(configuration: str, corner: str, build: Path) -> Path:
@@ -152,8 +170,9 @@ def left_out(pending: Path = PENDING) -> set[tuple[str, str, str]]:
 
 
 def characterise(corner_file: Path, build: Path, engine: str = "kitrap", generator: str = "",
-                 log=None, pending: Path = PENDING, cell_file: Path = CELLS) -> list[Path]:
-    """Every job runs before any view is written, so a failure leaves no partial library."""
+                 log=None, pending: Path = PENDING, cell_file: Path = CELLS, pool: bool = False) -> list[Path]:
+    """Every job runs before any view is written, so a failure leaves no partial library. pool runs the
+    cells on worker processes, which print to the standard output."""
     from .liberty import write_library
     from .verilog import write_verilog
 
@@ -162,7 +181,7 @@ def characterise(corner_file: Path, build: Path, engine: str = "kitrap", generat
     grid, jobs = plan(corner_file, cell_file)
     omitted = left_out(pending)
     libraries = []
-    for job, library in zip(jobs, run_jobs(jobs, grid, engine, build, log)):
+    for job, library in zip(jobs, run_jobs(jobs, grid, engine, build, log, pool)):
         library.generator = generator
         kept = []
         for cell in library.cells:
