@@ -50,7 +50,9 @@ our machines.
 file and writes Liberty per configuration and corner as `build/lib/CONFIG/CORNER.lib`, a Verilog model
 of each cell as `build/verilog/CELL.v`, and the flat netlist that was characterised as
 `build/CORNER/CELL.sp`. Every input is read and checked before the first simulation, and no library is
-written unless every corner has run. Each cell has its own load index, which runs from the grid's
+written unless every corner has run. The device tables of every corner are swept first, and then each
+cell at each corner runs on a pool of worker processes, as many as `KITRAP_WORKERS` (2 by default, which
+is also the number of ngspice runs at a time). Each cell has its own load index, which runs from the grid's
 first load to the cell's max_capacitance, the load at which its output transition reaches the library's
 max_transition of 1.5 ns at the slowest input slew. That value is measured at every corner and written
 on the output pin. An arc deck's window comes from the slowest point of its table, and a point whose
@@ -127,7 +129,9 @@ The operating point is plain Newton first, then gmin stepping from 1 mS down to 
 failure names the unknown that did not converge and the stepping that gave up. The point found is
 polished with a few more Newton steps, since what is left of its residual would ring through the
 trapezoidal steps as a capacitive current. The solver then stops at a start that is unstable, such as an
-idle latch at its metastable point, and names the two nodes to set with `.ic`.
+idle latch at its metastable point, and names the two nodes to set with `.ic`. The members of a batch set
+`.ic` on the same nodes, each to its own values (a flip-flop's probes start from either state), and one
+member of each distinct set of values is checked for a stable start.
 
 ngspice runs each deck's points in one process through alterparam and reset, one thread a run, and
 loads only the kit's FET model files of the process (`kit.write_fet_library`). That takes about 0.2 s
@@ -142,7 +146,7 @@ equal at tt, ss and ff.
 | `kitrap/` | the Python package: kit and model reading, traps, corners, SPICE parser and writer, device tables, solver, measurement, characterisation, Liberty and Verilog writers, reports, command line |
 | `decks/` | SPICE deck templates |
 | `bench/` | deck templates of the solver benchmark: an inverter chain and a 16-row column |
-| `cells/` | our own leaf cells as SPICE subcircuits, and the list of cells with their grid |
+| `cells/` | our own leaf cells as SPICE subcircuits (inverter, nand2, nand3 and the input register's flip-flop), and the list of cells with their grid |
 | `corners/` | corner files |
 | `signoff/` | signoff configurations, their locked limits files and the pending list |
 | `lib/` | committed Liberty samples, held to a fresh build by signoff |
