@@ -158,19 +158,21 @@ equal at tt, ss and ff.
 
 ## Stage times
 
-These are the stage times that `.ci/run` printed on a clean clone of commit 30e08d0, with an empty HOME
-and two worker processes (`KITRAP_WORKERS=2`, the default), on an 8-core machine with a load average of
-about 1.3 from other jobs. The unit tests include the first compilation of the kernels and the table
-sweeps of the engine tests.
+These are the stage times that `.ci/run` printed on a clean clone of commit dbcc111, with an empty HOME
+and two worker processes (`KITRAP_WORKERS=2`, the default), held to two cores of an 8-core machine
+(`taskset -c 0,1`) while `kitrap compare` ran on the other six. The unit tests include the first
+compilation of the kernels and the table sweeps of the engine tests. The same characterisation with its
+device tables already swept took 465 s on two cores, so the sweeps of the 9 cells at 3 corners take about
+800 s. The constraint gate takes 263 s of the own checks, and signoff's faults check 287 s of its stage.
 
 | Stage | Time |
 |---|---|
-| install | 41 s |
-| unit tests (`make test`, 726 passed and 4 expected failures) | 735 s |
-| characterise (`make lib`, 3 corners, 5 cells, device tables swept afresh, max_capacitance searched) | 286 s |
-| own checks (`make check`) | 40 s |
-| signoff | 76 s |
-| sum of the stages | 1,178 s |
+| install | 33 s |
+| unit tests (`make test`, 857 passed and 4 expected failures) | 791 s |
+| characterise (`make lib`, 3 corners, 9 cells, device tables swept afresh, max_capacitance searched) | 1,264 s |
+| own checks (`make check`) | 522 s |
+| signoff | 343 s |
+| sum of the stages | 2,953 s |
 
 ## Benchmark
 
