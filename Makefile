@@ -11,8 +11,9 @@ BUILD ?= build
 lib: tools $(INSTALLED)
 	$(BIN)/kitrap characterise $(CORNERS) --build $(BUILD)
 
+# One pytest worker a core, or KITRAP_WORKERS. Whole files go to one worker, so module fixtures run once.
 test: tools $(INSTALLED)
-	$(BIN)/python -m pytest -q
+	workers=$$($(BIN)/python -m kitrap.ngspice workers) && $(BIN)/python -m pytest -q -n $$workers --dist loadfile
 
 check: tools $(INSTALLED)
 	$(BIN)/kitrap check $(CORNERS) --build $(BUILD)
@@ -20,8 +21,10 @@ check: tools $(INSTALLED)
 compare: tools $(INSTALLED)
 	$(BIN)/kitrap compare $(CORNERS) --build $(BUILD)
 
+# The fault builds run in copies without the device tables, so they read the main build's cache
 signoff: tools
-	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run signoff/cells.toml
+	mkdir -p $(BUILD)/tables
+	KITRAP_TABLES="$(abspath $(BUILD))/tables" PATH="$(CURDIR)/$(BIN):$$PATH" signoff run signoff/cells.toml
 
 # ngspice, yosys and iverilog come from Debian where they are missing; OpenSTA and signoff cannot
 tools:

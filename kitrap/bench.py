@@ -7,7 +7,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise, flow, kit, ngspice
+from . import arcs, decks, flow, kit, ngspice, pins
 from . import corners as corner_files
 from .errors import KitrapError, MeasureError, NgspiceError
 from .files import write_atomic
@@ -117,11 +117,11 @@ def check_stages(stages) -> int:
 
 # decks
 def fill(template: str, **fields) -> str:
-    return characterise.fill_path(TEMPLATES / template, **fields)
+    return decks.fill_path(TEMPLATES / template, **fields)
 
 
 def chain_tstop(stages: int, slowest: float) -> float:
-    return characterise.START + slowest / 0.6 + stages * STAGE_TIME + TAIL
+    return decks.START + slowest / 0.6 + stages * STAGE_TIME + TAIL
 
 
 def chain_deck(stages: int, corner, folder: Path, slowest: float = SLEW, name: str | None = None) -> Path:
@@ -139,16 +139,16 @@ def chain_deck(stages: int, corner, folder: Path, slowest: float = SLEW, name: s
                 models=kit.write_fet_library(corner.process, Path(folder) / "models"), process=corner.process,
                 netlist=INVERTER.resolve(),
                 temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", slew=f"{SLEW:g}", load=f"{LOAD:g}",
-                start=f"{characterise.START:g}", stages="\n".join(lines), last=nodes[-1],
-                step=f"{characterise.STEP:g}", tstop=f"{chain_tstop(stages, slowest):g}")
-    return characterise.write_deck(Path(folder) / (name or f"chain_{stages}.sp"), text)
+                start=f"{decks.START:g}", stages="\n".join(lines), last=nodes[-1],
+                step=f"{decks.STEP:g}", tstop=f"{chain_tstop(stages, slowest):g}")
+    return decks.write_deck(Path(folder) / (name or f"chain_{stages}.sp"), text)
 
 
 def column_deck(corner, folder: Path) -> Path:
     text = fill("column.sp", title=f"kitrap bench column of 16 6T cells at {corner.name}",
                 models=kit.write_fet_library(corner.process, Path(folder) / "models"), process=corner.process,
                 temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}")
-    return characterise.write_deck(Path(folder) / "column.sp", text)
+    return decks.write_deck(Path(folder) / "column.sp", text)
 
 
 def cell_jobs(corner_file: Path, folder: Path) -> list[Job]:
@@ -158,19 +158,19 @@ def cell_jobs(corner_file: Path, folder: Path) -> list[Job]:
     planned = [job for job in planned if job.corner.name == CORNER]
     if not planned:
         raise KitrapError(f"{corner_file}: no configuration at corner {CORNER}")
-    window = characterise.arc_tstop(grid)
+    window = arcs.arc_tstop(grid)
     decks = Path(folder) / "cells"
     jobs = []
     for entry in planned:
         for spec in entry.cells:
             netlist = flow.write_netlist(spec, entry.corner, folder)
-            deck = characterise.arc_deck(spec, entry.corner, netlist, grid, decks)
-            jobs.append(Job(deck, [{**characterise.arc_params(spec, grid, point), "window": window}
-                                   for point in characterise.arc_points(spec, grid)]))
+            deck = arcs.arc_deck(spec, entry.corner, netlist, grid, decks)
+            jobs.append(Job(deck, [{**arcs.arc_params(spec, grid, point), "window": window}
+                                   for point in arcs.arc_points(spec, grid)]))
             for pin in spec.inputs:
-                deck = characterise.pincap_deck(spec, entry.corner, netlist, grid, pin, decks)
-                jobs.append(Job(deck, [params for params, _ in characterise.pincap_points(spec, pin)]))
-            deck = characterise.leakage_deck(spec, entry.corner, netlist, decks)
+                deck = pins.pincap_deck(spec, entry.corner, netlist, grid, pin, decks)
+                jobs.append(Job(deck, [params for params, _ in pins.pincap_points(spec, pin)]))
+            deck = pins.leakage_deck(spec, entry.corner, netlist, decks)
             jobs.append(Job(deck, [{f"{pin.lower()}_level": int(level) for pin, level in state.items()}
                                    for state in spec.function.states()]))
     return jobs
@@ -201,10 +201,10 @@ def case_tables(cases: list[Case], corner, build: Path) -> dict:
     """Device tables of every case, swept where the cache under build has none."""
     from .solver import instances_of
     from .spice import flatten, parse_file
-    from .tables import build_tables
+    from .tables import build_tables, cache_folder
 
     circuits = [flatten(parse_file(job.deck), params=job.points[0]) for case in cases for job in case.jobs]
-    return build_tables(instances_of(circuits), corner.process, corner.temp, cache=Path(build) / "tables")
+    return build_tables(instances_of(circuits), corner.process, corner.temp, cache=cache_folder(Path(build)))
 
 
 def solve_job(job: Job, tables) -> list[dict]:

@@ -28,3 +28,7 @@ class NgspiceError(KitrapError):
 
 class MeasureError(KitrapError):
     pass
+
+
+class SettingError(KitrapError):
+    pass

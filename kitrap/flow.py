@@ -7,10 +7,12 @@ from pathlib import Path
 
 from . import corners as corner_files
 from . import traps
-from .characterise import (CellSpec, Grid, cell_deck, cell_text, characterise_cell, load_cells,
-                           measure_max_capacitance)
+from .arcs import cell_arcs, measure_max_capacitance
+from .cells import CellSpec, Grid, cell_deck, cell_grid, footprint_area, load_cells
 from .errors import CornerError, KitrapError
-from .results import Cell, Library
+from .pins import input_pins, leakage
+from .results import Cell, Library, Pin
+from .sequential import characterise_flop
 
 
 @dataclass
@@ -41,13 +43,29 @@ def plan(corner_file: Path, cell_file: Path = CELLS) -> tuple[Grid, list[Job]]:
 
 
 def device_names(spec: CellSpec) -> dict[str, str]:
-    """Device name -> model of every transistor of the flattened cell."""
+    """Device name -> model of every transistor of the flattened cell, with hierarchical names
+    (x_row5.x_cell.XPG) for devices inside instances."""
     from .spice import flatten
-    circuit = flatten(cell_deck(spec), top=spec.name.lower())
-    # the parser keeps names in lower case; messages give them as the netlist spells them
-    names = [line.split()[0] for line in cell_text(spec).splitlines() if line.strip()[:1] not in ("", ".", "*", "+")]
-    spelling = {name.lower(): name for name in names}
+    deck = cell_deck(spec)
+    circuit = flatten(deck, top=spec.name.lower())
+    spelling = spelled_names(deck, spec.name.lower())
     return {spelling.get(mos.name, mos.name): mos.model for mos in circuit.mos}
+
+
+def spelled_names(deck, top: str) -> dict[str, str]:
+    """Flat name -> the name as the netlists spell it. The parser keeps names in lower case, and messages
+    give them as written."""
+    spelled = {}
+
+    def walk(subckt, lower: str, written: str):
+        for element in subckt.body.elements:
+            name, spelling = lower + element.name, written + element.where.text.split()[0]
+            spelled[name] = spelling
+            if element.kind == "x" and element.target in deck.subckts:
+                walk(deck.subckts[element.target], name + ".", spelling + ".")
+
+    walk(deck.subckts[top], "", "")
+    return spelled
 
 
 def write_netlist(spec: CellSpec, corner, build: Path, zero_traps: bool = False) -> Path:
@@ -72,14 +90,14 @@ def write_netlist(spec: CellSpec, corner, build: Path, zero_traps: bool = False)
 def corner_tables(netlists: list[Path], corner, build: Path):
     from .solver import instances_of
     from .spice import flatten, parse_file
-    from .tables import build_tables
+    from .tables import build_tables, cache_folder
 
     circuits = []
     for path in netlists:
         deck = parse_file(path, title=False)
         name = next(iter(deck.subckts))
         circuits.append(flatten(deck, top=name))
-    return build_tables(instances_of(circuits), corner.process, corner.temp, cache=build / "tables")
+    return build_tables(instances_of(circuits), corner.process, corner.temp, cache=cache_folder(build))
 
 
 def run_job(job: Job, grid: Grid, engine: str, build: Path, log=None) -> Library:
@@ -100,6 +118,23 @@ def run_cell(spec: CellSpec, corner, netlist: Path, grid: Grid, engine: str, bui
     print(f"  {corner.name} {spec.name}", file=log, flush=True)
     limit = measure_max_capacitance(spec, corner, netlist, grid, engine, tables, folder)
     return characterise_cell(spec, corner, netlist, grid, engine, tables, folder, limit)
+
+
+def characterise_cell(spec: CellSpec, corner, netlist: Path, grid: Grid, engine: str, tables,
+                      folder: Path, max_capacitance: float | None = None) -> Cell:
+    """Given a max_capacitance, the tables take the cell's own load index up to it and the output pin
+    carries it; without one, they take the grid's loads. Pin capacitance keeps the grid's loads."""
+    own = grid if max_capacitance is None else cell_grid(grid, max_capacitance)
+    arcs = cell_arcs(spec, corner, netlist, own, engine, tables, folder)
+    inputs = input_pins(spec, corner, netlist, grid, engine, tables, folder)
+    output = Pin(spec.output, "output", function="IQ" if spec.clock else spec.function.text,
+                 max_capacitance=max_capacitance, arcs=arcs)
+    states = leakage(spec, corner, netlist, engine, tables, folder)
+
+    cell = Cell(spec.name, footprint_area(spec.footprint), inputs + [output], states)
+    if spec.clock:
+        characterise_flop(cell, spec, corner, netlist, grid, engine, tables, folder)
+    return cell
 
 
 def library_of(job: Job, grid: Grid, cells: list) -> Library:
@@ -169,6 +204,16 @@ def left_out(pending: Path = PENDING) -> set[tuple[str, str, str]]:
     return found
 
 
+def settings(engine: str, build: Path):
+    """The worker count and the table cache from the environment, checked before anything is written."""
+    from .ngspice import default_workers
+    from .tables import cache_folder
+
+    default_workers()
+    if engine == "kitrap":
+        cache_folder(build)
+
+
 def characterise(corner_file: Path, build: Path, engine: str = "kitrap", generator: str = "",
                  log=None, pending: Path = PENDING, cell_file: Path = CELLS, pool: bool = False) -> list[Path]:
     """Every job runs before any view is written, so a failure leaves no partial library. pool runs the
@@ -180,6 +225,7 @@ def characterise(corner_file: Path, build: Path, engine: str = "kitrap", generat
 
     grid, jobs = plan(corner_file, cell_file)
     omitted = left_out(pending)
+    settings(engine, build)
     libraries = []
     for job, library in zip(jobs, run_jobs(jobs, grid, engine, build, log, pool)):
         library.generator = generator

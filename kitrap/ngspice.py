@@ -1,13 +1,15 @@
 """Reference runs in ngspice: one thread a run, one run folder a worker, models loaded once a worker."""
 
+import math
 import os
 import re
 import shutil
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .errors import MeasureError, NgspiceError
+from .errors import KitrapError, MeasureError, NgspiceError, SettingError
 
 RUN_MARK = "@@run"
 MEASURE_LINE = re.compile(r"^\s*\.meas(?:ure)?\s+tran\s+(\S+)", re.IGNORECASE | re.MULTILINE)
@@ -35,7 +37,98 @@ def executable() -> str:
 
 
 def default_workers() -> int:
-    return max(1, min(os.cpu_count() or 1, int(os.environ.get("KITRAP_WORKERS", "2"))))
+    """KITRAP_WORKERS when it is set, taken as given, else every core that this process may use."""
+    value = os.environ.get("KITRAP_WORKERS")
+    if value is None:
+        return usable_cores()
+    if not re.fullmatch(r"[0-9]+", value) or int(value) < 1:
+        raise SettingError(f"KITRAP_WORKERS={value!r} is not a positive whole number")
+    return int(value)
+
+
+def usable_cores(root: Path = Path("/")) -> int:
+    """The cores of this process's affinity, no more than its cgroup's CPU quota rounded up."""
+    try:
+        cores = len(os.sched_getaffinity(0))
+    except AttributeError:
+        cores = os.cpu_count() or 1
+    quota = cpu_quota(root)
+    if quota is not None:
+        cores = min(cores, math.ceil(quota))
+    return max(1, cores)
+
+
+def cpu_quota(root: Path = Path("/")) -> float | None:
+    """The smallest CPU quota (in cores) of this process's cgroup and the cgroups above it, or None.
+
+    Both cgroup v2 (cpu.max) and v1 (cpu.cfs_quota_us) are read. A quota file that is missing, cannot
+    be read or does not parse counts as no quota.
+    """
+    mount = Path(root) / "sys" / "fs" / "cgroup"
+    own = _own_cgroups(Path(root) / "proc" / "self" / "cgroup")
+    quotas = []
+    for folder in _up_to(mount, own.get("v2", "/")):
+        quotas.append(_quota_v2(folder / "cpu.max"))
+    for folder in _up_to(mount / "cpu", own.get("cpu", "/")):
+        quotas.append(_quota_v1(folder / "cpu.cfs_quota_us", folder / "cpu.cfs_period_us"))
+    found = [quota for quota in quotas if quota is not None]
+    return min(found) if found else None
+
+
+def _own_cgroups(path: Path) -> dict:
+    """The cgroup paths of /proc/self/cgroup: "v2" for the unified line, "cpu" for the v1 cpu line."""
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError):
+        return {}
+    found = {}
+    for line in lines:
+        parts = line.split(":", 2)
+        if len(parts) != 3:
+            continue
+        hierarchy, controllers, cgroup = parts
+        if hierarchy == "0" and controllers == "":
+            found["v2"] = cgroup
+        elif "cpu" in controllers.split(","):
+            found["cpu"] = cgroup
+    return found
+
+
+def _up_to(mount: Path, cgroup: str) -> list[Path]:
+    """The folder of a cgroup under its mount and every folder above it, up to the mount."""
+    folders = [mount]
+    for part in Path(cgroup).parts:
+        if part in ("/", "", ".", ".."):
+            continue
+        folders.append(folders[-1] / part)
+    return folders
+
+
+def _quota_v2(path: Path) -> float | None:
+    try:
+        words = path.read_text().split()
+    except (OSError, UnicodeDecodeError):
+        return None
+    if len(words) != 2 or words[0] == "max":
+        return None
+    return _ratio(words[0], words[1])
+
+
+def _quota_v1(quota_path: Path, period_path: Path) -> float | None:
+    try:
+        quota, period = quota_path.read_text().strip(), period_path.read_text().strip()
+    except (OSError, UnicodeDecodeError):
+        return None
+    return _ratio(quota, period)
+
+
+def _ratio(quota: str, period: str) -> float | None:
+    # v1 writes -1 for no quota, which fails the digit test like any garbled value
+    if not (re.fullmatch(r"[0-9]+", quota) and re.fullmatch(r"[0-9]+", period)):
+        return None
+    if int(quota) == 0 or int(period) == 0:
+        return None
+    return int(quota) / int(period)
 
 
 def write_spinit(folder: Path):
@@ -197,3 +290,21 @@ def _absolute_includes(text: str, base: Path) -> str:
         return f"{keyword} {quote}{resolved}{quote}{rest}"
     return re.sub(r"^(\s*\.(?:include|inc|lib))\s+(\"?)([^\"\s]+)\2(.*)$", fix, text,
                   flags=re.IGNORECASE | re.MULTILINE)
+
+
+def main(argv=None) -> int:
+    """`python -m kitrap.ngspice workers` prints the worker count, which the Makefile hands to pytest."""
+    argv = sys.argv[1:] if argv is None else argv
+    if argv != ["workers"]:
+        print("usage: python -m kitrap.ngspice workers", file=sys.stderr)
+        return 2
+    try:
+        print(default_workers())
+    except KitrapError as error:
+        print(f"kitrap: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

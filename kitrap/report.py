@@ -156,7 +156,7 @@ def _table_entries(corner, cell, pin, figure, ours, reference, unit, where) -> l
 def compare_corners(corner_file: Path, build: Path, cell_file: Path = Path("cells/cells.toml"),
                     log=None, pending: Path = Path("signoff/pending")) -> list[Entry]:
     """Cells that the pending list leaves out of a library are not compared there."""
-    from .characterise import characterise_cell
+    from .flow import characterise_cell
     from .flow import check_characterised, corner_tables, left_out, library_path, netlist_path, plan
 
     grid, jobs = plan(corner_file, cell_file)

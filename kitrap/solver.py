@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .characterise import GMIN
+from .tables import GMIN
 from .compiled import numba
 from .errors import SolverError
 from .sparse import GROWTH_LIMIT, PIVOT_RATIO, Pattern, _factor_solve

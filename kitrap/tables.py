@@ -1,5 +1,6 @@
 """Device tables: terminal currents and charges swept in ngspice, read back through tensor splines."""
 
+import fcntl
 import hashlib
 import json
 import math
@@ -7,7 +8,9 @@ import os
 import re
 import shutil
 import string
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import ExitStack, contextmanager
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
@@ -17,6 +20,31 @@ from .errors import KitrapError, TableError
 
 DECK = Path(__file__).resolve().parent.parent / "decks" / "table_sweep.sp"
 FORMAT = 9
+
+
+def sweep_gmin(deck: Path = DECK) -> float:
+    """The gmin on the option line of the table sweep."""
+    try:
+        text = deck.read_text()
+    except OSError as error:
+        raise KitrapError(f"sweep deck {deck}: {error.strerror}") from None
+    lines = [line for line in text.splitlines() if re.match(r"\s*\.options?\s", line, re.IGNORECASE)]
+    values = [match.group(1) for line in lines
+              for match in re.finditer(r"\bgmin\s*=\s*(\S+)", line, re.IGNORECASE)]
+    if len(values) != 1:
+        raise KitrapError(f"sweep deck {deck}: its option lines set gmin {len(values)} times, not once")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise KitrapError(f"sweep deck {deck}: gmin={values[0]} is not a plain number") from None
+    if not value > 0:
+        raise KitrapError(f"sweep deck {deck}: gmin={values[0]} is not positive")
+    return value
+
+
+# The tables carry the sweep's gmin in their junction currents, so the leakage and playback decks and our
+# solver take their gmin from the sweep deck, whose hash is part of the table cache key.
+GMIN = sweep_gmin()
 
 # Grid spacing in Vgs (V), in u of the drain map and in w of the body map below. The playback check
 # sets these.
@@ -439,6 +467,56 @@ class DeviceTable:
 
 # Cache
 
+def cache_folder(build: Path) -> Path:
+    """The table cache: the folder that KITRAP_TABLES names, else build/tables."""
+    named = os.environ.get("KITRAP_TABLES")
+    if named is None:
+        return Path(build) / "tables"
+    folder = Path(named)
+    where = f"KITRAP_TABLES={named!r}"
+    if not folder.is_absolute():
+        raise TableError(f"{where} is not an absolute path")
+    if not folder.exists():
+        raise TableError(f"{where} does not exist")
+    if not folder.is_dir():
+        raise TableError(f"{where} is not a folder")
+    if not os.access(folder, os.W_OK | os.X_OK):
+        raise TableError(f"{where} is a folder that this process cannot write")
+    try:
+        _write_probe(folder)
+    except OSError as error:
+        raise TableError(f"{where} is a folder that this process cannot write ({error.strerror})") from None
+    return folder
+
+
+def _write_probe(folder: Path):
+    # os.access answers yes to root whatever the folder's mode, so we also make and remove a
+    # small file
+    handle, name = tempfile.mkstemp(prefix=".probe-", dir=folder)
+    os.close(handle)
+    os.unlink(name)
+
+
+@contextmanager
+def table_locks(paths):
+    """Hold an exclusive lock on KEY.lock beside each table KEY.npz, taken in sorted order.
+
+    Every process takes its locks in the same order, so two that want overlapping sets cannot
+    deadlock. A lock dies with its process, so a sweep that crashed leaves nothing to clear.
+    """
+    with ExitStack() as stack:
+        for path in sorted({Path(path) for path in paths}):
+            lock = path.with_suffix(".lock")
+            try:
+                lock.parent.mkdir(parents=True, exist_ok=True)
+                handle = os.open(lock, os.O_RDWR | os.O_CREAT, 0o666)
+            except OSError as error:
+                raise TableError(f"cannot open the table lock {lock}: {error.strerror}") from None
+            stack.callback(os.close, handle)
+            fcntl.flock(handle, fcntl.LOCK_EX)
+        yield
+
+
 def model_digest(models: Path, process: str) -> str:
     """Hash of every model file that the process section reads, contents included, and of the kit's
     start-up file that the runs get."""
@@ -580,9 +658,14 @@ def build_tables(instances, process, temp, vdd_max=1.98, cache=Path("build/table
             key = cache_key(member, process, temp, vdd_max, spacing, digest)
             needed[member] = _Job(member, cache / f"{key}.npz", meta)
 
+    # Another process may be sweeping some of the same tables. We wait for its locks and then
+    # sweep only what is still missing.
     missing = [job for job in needed.values() if not job.path.is_file()]
     if missing:
-        _sweep_all(missing, models, process, temp, vdd_max, spacing, cache, workers)
+        with table_locks(job.path for job in missing):
+            missing = [job for job in missing if not job.path.is_file()]
+            if missing:
+                _sweep_all(missing, models, process, temp, vdd_max, spacing, cache, workers)
 
     surfaces = {member: load_surface(job.path, job.meta) for member, job in needed.items()}
     tables = {}

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from kitrap import characterise, flow, ngspice
+from kitrap import decks, flow, ngspice
 from kitrap.errors import CornerError, KitrapError, MeasureError, NetlistError, NgspiceError
 from kitrap.results import Library
 
@@ -28,7 +28,7 @@ def files_under(folder: Path) -> list[Path]:
 
 def template_folder(tmp_path, old, new):
     folder = tmp_path / "decks"
-    shutil.copytree(characterise.DECKS, folder)
+    shutil.copytree(decks.DECKS, folder)
     path = folder / "arc.sp"
     text = path.read_text()
     assert old in text
@@ -57,6 +57,32 @@ def test_missing_cell_list_stops_the_command_line(tmp_path, monkeypatch, capsys)
     assert cli.main(["characterise", "corners/ci.toml", "--cells", str(BAD / "no_cells.toml"),
                      "--build", str(build)]) == 2
     assert "no_cells.toml" in capsys.readouterr().err
+    assert not build.exists()
+
+
+@pytest.mark.parametrize("value", ["abc", "0", "-1"])
+def test_bad_worker_count_stops_the_command_line(tmp_path, monkeypatch, capsys, value):
+    from kitrap import cli
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("KITRAP_WORKERS", value)
+    build = tmp_path / "build"
+    assert cli.main(["characterise", "corners/ci.toml", "--build", str(build)]) == 2
+    assert capsys.readouterr().err == f"kitrap: KITRAP_WORKERS={value!r} is not a positive whole number\n"
+    assert not build.exists()
+
+
+@pytest.mark.parametrize("make, message", [
+    (lambda tmp_path: tmp_path / "absent", "does not exist"),
+    (lambda tmp_path: Path("relative/tables"), "is not an absolute path"),
+])
+def test_bad_table_cache_stops_the_command_line(tmp_path, monkeypatch, capsys, make, message):
+    from kitrap import cli
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("KITRAP_TABLES", str(make(tmp_path)))
+    build = tmp_path / "build"
+    assert cli.main(["characterise", "corners/ci.toml", "--build", str(build)]) == 2
+    error = capsys.readouterr().err
+    assert f"KITRAP_TABLES={str(make(tmp_path))!r} {message}" in error
     assert not build.exists()
 
 
@@ -117,7 +143,7 @@ def test_unknown_device_model_names_file_and_line(tmp_path, monkeypatch):
 
 def test_garbled_deck_template_stops_the_flow(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
-    monkeypatch.setattr(characterise, "DECKS", template_folder(tmp_path, "Xdut ${ports} ${cell}",
+    monkeypatch.setattr(decks, "DECKS", template_folder(tmp_path, "Xdut ${ports} ${cell}",
                                                                "Xdut ${ports} {${cell}"))
     # the garbled deck fails in the parser, before any table is looked up
     monkeypatch.setattr(flow, "corner_tables", lambda *args, **kwargs: {})
@@ -134,7 +160,7 @@ def test_garbled_deck_template_stops_the_flow(tmp_path, monkeypatch):
 def test_garbled_placeholder_names_the_template(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     folder = template_folder(tmp_path, "Xdut ${ports} ${cell}", "Xdut ${ports} ${cell")
-    monkeypatch.setattr(characterise, "DECKS", folder)
+    monkeypatch.setattr(decks, "DECKS", folder)
     monkeypatch.setattr(flow, "corner_tables", lambda *args, **kwargs: {})
     build = tmp_path / "build"
     try:
@@ -174,7 +200,7 @@ def test_measure_that_never_triggers_in_ngspice(tmp_path):
 def test_measure_that_never_triggers_in_our_solver():
     deck = BAD / "never_triggers.sp"
     with pytest.raises(MeasureError, match=rf"^{re.escape(str(deck))}: measures \['overshoot'\] not found at"):
-        characterise.run_deck(deck, [{}], "kitrap", tables={})
+        decks.run_deck(deck, [{}], "kitrap", tables={})
 
 
 # Jobs of one corner file

@@ -3,10 +3,12 @@ from pathlib import Path
 
 import pytest
 
-from kitrap import characterise, flow
-from kitrap.characterise import (ArcPoint, arc_deck, arc_figures, arc_params, arc_points, capacitance_pf,
-                                 cell_grid, fill, leakage_nw, load_cells, search_load, settled_runs,
-                                 table_window, worst_side)
+from kitrap import arcs, flow
+from kitrap.arcs import (ArcPoint, arc_deck, arc_figures, arc_params, arc_points, search_load, settled_runs,
+                         table_window, worst_side)
+from kitrap.cells import cell_grid, load_cells
+from kitrap.decks import fill
+from kitrap.pins import capacitance_pf, leakage_nw
 from kitrap.corners import Corner
 from kitrap.errors import KitrapError, MeasureError
 
@@ -81,7 +83,7 @@ def test_cell_list_reads():
 
 
 def test_internal_energy_against_a_hand_calculation():
-    from kitrap.characterise import internal_energy_pj
+    from kitrap.arcs import internal_energy_pj
     result = {"supply_charge": -20e-15, "idle": -10e-9, "settled": 1.8}
     # 36 fJ from VPWR, 0.18 fJ of leakage (10 nA) over 10 ns, 16.2 fJ into a 5 fF load at 1.8 V
     assert internal_energy_pj(result, True, 1.8, 0.005, 10e-9) == pytest.approx(0.01962)
@@ -91,7 +93,7 @@ def test_internal_energy_against_a_hand_calculation():
 
 
 def test_internal_energy_of_a_load_short_of_its_rail():
-    from kitrap.characterise import internal_energy_pj
+    from kitrap.arcs import internal_energy_pj
     # 0.9 fC short of the rail is 1.62 fJ less from VPWR, and as much less into the load
     settled = {"supply_charge": -20e-15, "idle": 0.0, "settled": 1.8}
     short = {"supply_charge": -19.1e-15, "idle": 0.0, "settled": 1.62}
@@ -179,9 +181,9 @@ def test_search_finds_the_load_from_either_end(transition_at, expected, ends):
         return transition_at(load)
 
     found = search_load(recorded, ends, 1.5, "cell x at tt")
-    assert transition_at(found) == pytest.approx(1.5, rel=characterise.SEARCH_SHARE)
+    assert transition_at(found) == pytest.approx(1.5, rel=arcs.SEARCH_SHARE)
     assert found == pytest.approx(expected, rel=0.01)
-    assert sorted(loads[:2]) == [0.0005, 1.0] and len(loads) <= 2 + characterise.SEARCH_STEPS
+    assert sorted(loads[:2]) == [0.0005, 1.0] and len(loads) <= 2 + arcs.SEARCH_STEPS
 
 
 @pytest.mark.parametrize("ends", [(0.0005, 1.0), (1.0, 0.0005)])
@@ -198,7 +200,7 @@ def test_unopened_bracket_names_the_cell():
 
 def test_search_is_limited_by_its_count():
     # a jump at 0.3 pF has no load within 0.2% of 1.5 ns
-    with pytest.raises(MeasureError, match=f"in {characterise.SEARCH_STEPS} steps"):
+    with pytest.raises(MeasureError, match=f"in {arcs.SEARCH_STEPS} steps"):
         search_load(lambda load: 1.0 if load < 0.3 else 2.0, (0.0005, 1.0), 1.5, "cell x at tt")
 
 
@@ -223,14 +225,14 @@ def rc_cells(monkeypatch):
 def recorded_runs(monkeypatch):
     """The windows of every run of a deck, and the results."""
     runs = []
-    run_deck = characterise.run_deck
+    run_deck = arcs.run_deck
 
     def recorder(deck, points, engine, tables=None, may_fail=()):
         results = run_deck(deck, points, engine, tables, may_fail)
         runs.append(([point["window"] for point in points], results))
         return results
 
-    monkeypatch.setattr(characterise, "run_deck", recorder)
+    monkeypatch.setattr(arcs, "run_deck", recorder)
     return runs
 
 

@@ -2,14 +2,14 @@ from pathlib import Path
 
 import pytest
 
-from kitrap.characterise import CellSpec
+from kitrap.cells import CellSpec
 from kitrap.checks.constraints import Row, compare, failures, sample, written
 from kitrap.errors import KitrapError
 from kitrap.liberty import write_library
 from kitrap.libread import read
 from kitrap.logic import Function
 from kitrap.results import Arc, Cell, Library, Pin, Table
-from kitrap.sequential import Probe
+from kitrap.constraint import Probe
 
 INDEX = [0.01, 0.5, 1.5]
 SPEC = CellSpec("flop", "cells/flop.sp", "sky130_fd_sc_hd__dfxtp_1", "Q", Function("D"), ["CLK", "D", "Q"],

@@ -4,7 +4,10 @@ from pathlib import Path
 import pytest
 
 from kitrap import solver, tables
-from kitrap.characterise import GMIN, leakage_deck, leakage_nw, load_cells, run_deck, sweep_gmin
+from kitrap.cells import load_cells
+from kitrap.decks import run_deck
+from kitrap.pins import leakage_deck, leakage_nw
+from kitrap.tables import GMIN, sweep_gmin
 from kitrap.checks.playback import reference_deck
 from kitrap.corners import Corner
 from kitrap.errors import KitrapError

@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from kitrap import corners, kit, ngspice, tables
-from kitrap.characterise import arc_deck, arc_params, arc_points, load_cells
+from kitrap.arcs import arc_deck, arc_params, arc_points
+from kitrap.cells import load_cells
 from kitrap.checks import playback
 from kitrap.errors import KitError, NgspiceError, TableError
 from kitrap.flow import write_netlist

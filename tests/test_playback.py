@@ -396,7 +396,7 @@ def test_intrinsic_charges_alone_miss_cgd(sweeps, real_tables, tmp_path):
 
 @pytest.fixture(scope="module")
 def recorded(real_tables, tmp_path_factory):
-    from kitrap.characterise import arc_deck
+    from kitrap.arcs import arc_deck
 
     build = tmp_path_factory.mktemp("build")
     grid, jobs = plan(CASES / "nand2_tt.toml")

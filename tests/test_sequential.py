@@ -2,12 +2,14 @@ from pathlib import Path
 
 import pytest
 
-from kitrap.characterise import START, load_cells, read_cell
+from kitrap.cells import load_cells, read_cell
+from kitrap.decks import START
 from kitrap.corners import load
 from kitrap.errors import KitrapError, MeasureError, NetlistError
 from kitrap.flow import write_netlist
-from kitrap.sequential import (Probe, clock_corners, find, flop_leakage_states, flop_pincap_points, probe_params,
-                               relaxed, verdict, widest)
+from kitrap.constraint import Probe, clock_corners, find, probe_params, relaxed, verdict
+from kitrap.pins import flop_leakage_states, flop_pincap_points
+from kitrap.sequential import widest
 
 CASES = Path(__file__).parent / "cases" / "flops"
 DFF = {"name": "kitrap_dff_1", "source": "cells/kitrap_dff_1.sp", "footprint": "sky130_fd_sc_hd__dfxtp_1",

@@ -1,4 +1,7 @@
+import errno
+import fcntl
 import json
+import multiprocessing
 import os
 import re
 from pathlib import Path
@@ -13,8 +16,8 @@ from kitrap.ngspice import run_script
 import kitrap.tables as tables_module
 from kitrap.tables import (BODY_FORWARD, COMPONENTS, DRAIN_REACH, FORMAT, GATE_REACH, I0, SPACING, SWAP, Axis,
                            DeviceTable, Instance, Spline, Surface, _junction_currents, _terminal_grad, body_position,
-                           body_slope, body_volts, build_tables, cache_key, drain_position, drain_slope, drain_volts,
-                           grid_axes, load_surface, model_digest, read_raw, save_surface)
+                           body_slope, body_volts, build_tables, cache_folder, cache_key, drain_position, drain_slope,
+                           drain_volts, grid_axes, load_surface, model_digest, read_raw, save_surface, table_locks)
 
 CASES = Path(__file__).parent / "cases"
 STUB_MODELS = CASES / "kit" / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -738,6 +741,158 @@ def test_sweeps_run_in_folders_of_their_own_process(tmp_path, monkeypatch):
     assert sorted(folders) == [tmp_path / f"run-{os.getpid()}-{number}" for number in (0, 1)]
     assert not any(folder.exists() for folder in folders)
     assert len(list(tmp_path.glob("*.npz"))) == 2
+
+
+# Table locks
+
+def refuse_sweep(*arguments):
+    raise AssertionError("swept a table that the cache already held")
+
+
+def test_table_locks_sit_beside_their_tables_and_hold_out_another_holder(tmp_path):
+    with table_locks([tmp_path / "b.npz", tmp_path / "a.npz"]):
+        assert sorted(path.name for path in tmp_path.iterdir()) == ["a.lock", "b.lock"]
+        handle = os.open(tmp_path / "a.lock", os.O_RDWR)
+        try:
+            with pytest.raises(BlockingIOError):
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        finally:
+            os.close(handle)
+
+    handle = os.open(tmp_path / "a.lock", os.O_RDWR)
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    finally:
+        os.close(handle)
+
+
+def test_table_locks_are_taken_in_sorted_order(tmp_path, monkeypatch):
+    taken = []
+
+    class Recorder:
+        LOCK_EX = fcntl.LOCK_EX
+
+        @staticmethod
+        def flock(handle, operation):
+            taken.append(Path(os.readlink(f"/proc/self/fd/{handle}")).name)
+
+    monkeypatch.setattr(tables_module, "fcntl", Recorder)
+    with table_locks(tmp_path / f"{name}.npz" for name in ("c", "a", "b", "a")):
+        pass
+    assert taken == ["a.lock", "b.lock", "c.lock"]
+
+
+def test_table_lock_that_cannot_be_made_names_its_file(tmp_path):
+    (tmp_path / "file").write_text("")
+    with pytest.raises(TableError, match="table lock " + re.escape(str(tmp_path / "file" / "x.lock"))):
+        with table_locks([tmp_path / "file" / "x.npz"]):
+            pass
+
+
+def sweep_under_lock(cache, held, proceed):
+    """Builds the tables of NFET in a process of its own, with a stub sweep that holds the table locks
+    until the other process is about to take them."""
+    def hold_then_save(jobs, *arguments):
+        held.set()
+        if not proceed.wait(60):
+            raise RuntimeError("the other process never reached the table locks")
+        for job in jobs:
+            save_surface(job.path, small_surface(), job.meta)
+
+    tables_module._sweep_all = hold_then_save
+    build_tables([NFET], "tt", 25, cache=cache, models=STUB_MODELS)
+
+
+def test_second_process_waits_for_the_sweep_of_the_first_and_sweeps_nothing(tmp_path, monkeypatch):
+    context = multiprocessing.get_context("spawn")
+    held, proceed = context.Event(), context.Event()
+    child = context.Process(target=sweep_under_lock, args=(tmp_path, held, proceed))
+    child.start()
+    try:
+        assert held.wait(60), "the child process never took the table locks"
+        assert list(tmp_path.glob("*.npz")) == []
+
+        # the child saves its tables and lets go once this process has found them missing
+        real_locks = tables_module.table_locks
+
+        def locks(paths):
+            proceed.set()
+            return real_locks(paths)
+
+        monkeypatch.setattr(tables_module, "table_locks", locks)
+        monkeypatch.setattr(tables_module, "_sweep_all", refuse_sweep)
+        built = build_tables([NFET], "tt", 25, cache=tmp_path, models=STUB_MODELS)
+    finally:
+        proceed.set()
+        child.join(60)
+    assert child.exitcode == 0
+    assert list(built) == [NFET]
+    assert len(list(tmp_path.glob("*.npz"))) == 2
+
+
+# Table cache named by KITRAP_TABLES
+
+def test_cache_folder_is_under_the_build_without_kitrap_tables(tmp_path, monkeypatch):
+    monkeypatch.delenv("KITRAP_TABLES", raising=False)
+    assert cache_folder(tmp_path / "build") == tmp_path / "build" / "tables"
+
+
+def test_cache_folder_named_by_kitrap_tables(tmp_path, monkeypatch):
+    monkeypatch.setenv("KITRAP_TABLES", str(tmp_path))
+    assert cache_folder(Path("build")) == tmp_path
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("name, problem", [
+    (lambda root: "build/tables", "is not an absolute path"),
+    (lambda root: "", "is not an absolute path"),
+    (lambda root: str(root / "missing"), "does not exist"),
+    (lambda root: str(root / "file"), "is not a folder"),
+    (lambda root: str(root / "file" / "tables"), "does not exist"),
+])
+def test_bad_kitrap_tables_fails(tmp_path, monkeypatch, name, problem):
+    (tmp_path / "file").write_text("")
+    value = name(tmp_path)
+    monkeypatch.setenv("KITRAP_TABLES", value)
+    with pytest.raises(TableError) as raised:
+        cache_folder(tmp_path / "build")
+    assert str(raised.value) == f"KITRAP_TABLES={value!r} {problem}"
+
+
+def test_kitrap_tables_that_cannot_be_written_fails(tmp_path, monkeypatch):
+    # The folder loses its write permission, which os.access reports to any user but root. Root passes
+    # that, so the probe file is refused too, as a read-only mount would refuse it.
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    folder.chmod(0o500)
+
+    def refuse(folder):
+        raise PermissionError(errno.EACCES, "Permission denied")
+
+    monkeypatch.setattr(tables_module, "_write_probe", refuse)
+    monkeypatch.setenv("KITRAP_TABLES", str(folder))
+    try:
+        with pytest.raises(TableError, match=re.escape(f"KITRAP_TABLES={str(folder)!r} is a folder that this "
+                                                       f"process cannot write")):
+            cache_folder(tmp_path / "build")
+    finally:
+        folder.chmod(0o700)
+
+
+def test_build_on_a_warm_cache_named_by_kitrap_tables_sweeps_nothing(tmp_path, monkeypatch):
+    shared = tmp_path / "shared"
+    monkeypatch.setattr(tables_module, "sweep", lambda instances, *arguments: {instance: small_surface()
+                                                                                for instance in instances})
+    build_tables([NFET, PFET], "tt", 25, cache=shared, workers=1, models=STUB_MODELS)
+
+    monkeypatch.setattr(tables_module, "_sweep_all", refuse_sweep)
+    monkeypatch.setenv("KITRAP_TABLES", str(shared))
+    copy = tmp_path / "copy" / "build"
+    cache = cache_folder(copy)
+    assert cache == shared
+    built = build_tables([NFET, PFET], "tt", 25, cache=cache, models=STUB_MODELS)
+    assert set(built) == {NFET, PFET}
+    assert not copy.exists()
 
 
 # Design review finding 8: a local cubic against our spline on a 50 mV gate grid

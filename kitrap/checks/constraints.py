@@ -6,7 +6,7 @@ from pathlib import Path
 
 from ..errors import KitrapError
 from ..libread import Group, read
-from ..sequential import Probe, find
+from ..constraint import Probe, find
 
 SETUP_HOLD_BOUND = 5e-3      # ns
 PULSE_SHARE = 0.05

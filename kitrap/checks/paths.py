@@ -456,7 +456,7 @@ def report(results: list[CornerResult], path: PathCells, period: float = PERIOD)
 # kit cells for development
 def write_kit_netlists(path: PathCells, corner, build: Path) -> dict[str, Path]:
     """Flat netlists of a path of kit cells, written as `kitrap characterise` writes them."""
-    from ..characterise import CellSpec, cell_text, subckt_ports as spec_ports
+    from ..cells import CellSpec, cell_text, subckt_ports as spec_ports
     from ..flow import write_netlist
     from ..logic import Function
 

@@ -4,8 +4,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..characterise import (capacitance_pf, leakage_deck, leakage_nw, leakage_states, pincap_deck, pincap_points,
-                            run_deck)
+from ..decks import run_deck
+from ..pins import capacitance_pf, leakage_deck, leakage_nw, leakage_states, pincap_deck, pincap_points
 from ..errors import KitrapError
 from ..libread import read
 

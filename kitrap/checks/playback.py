@@ -11,11 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
-from ..characterise import GMIN
 from ..errors import KitrapError, MeasureError, TableError
 from ..spice.flatten import GROUND
-from ..tables import (SPACING, Instance, body_position, body_volts, build_tables, drain_position, drain_volts,
-                      grid_axes)
+from ..tables import (GMIN, SPACING, Instance, body_position, body_volts, build_tables, cache_folder, drain_position,
+                      drain_volts, grid_axes)
 
 DECK = Path(__file__).resolve().parent.parent.parent / "decks" / "table_playback.sp"
 
@@ -412,14 +411,18 @@ def recorded_biases(deck: Path, tables: dict, params: list[dict], times: int = R
     runs from the first to the last moment at which any node is away from both its initial and
     its final voltage.
     """
-    from ..characterise import solve_deck
+    from ..decks import solve_points
     from ..solver import _instance
 
-    waves, _, circuits = solve_deck(deck, params, tables, ", so the edge is not known")
+    solved = solve_points(deck, params, tables, why=", so the edge is not known")
+    circuits = solved.circuits
+    batch_of = {member: (waves, position) for members, waves in solved.batches
+                for position, member in enumerate(members)}
 
     found: dict[Instance, list] = {}
     for member, point in enumerate(params):
-        voltages = waves.voltages[:, member, :]
+        waves, position = batch_of[member]
+        voltages = waves.voltages[:, position, :]
         start, stop = _edge(waves.time, voltages, f"{deck} at {point}")
         moments = np.linspace(start, stop, times)
         sampled = {node: np.interp(moments, waves.time, voltages[:, column])
@@ -446,7 +449,7 @@ def _edge(time: np.ndarray, voltages: np.ndarray, where: str) -> tuple[float, fl
 
 def recorded_params(spec, grid) -> list[dict]:
     """Both edges of the first arc of a cell, at its smallest slew and load."""
-    from ..characterise import arc_params, arc_points
+    from ..arcs import arc_params, arc_points
 
     points = [point for point in arc_points(spec, grid) if point.row == 0 and point.column == 0]
     if not points:
@@ -570,7 +573,7 @@ def run_for_corners(corner_file: Path, build: Path, record: str = RECORDED_CELL,
     for (process, temp), entry in sorted(corner_sets(corner_file, build, record).items()):
         started = time.time()
         instances = sorted(entry.instances, key=lambda item: item.describe())
-        tables = build_tables(instances, process, temp, cache=build / "tables")
+        tables = build_tables(instances, process, temp, cache=cache_folder(build))
         recorded: dict[Instance, list] = {}
         for deck, params in entry.records:
             for instance, biases in recorded_biases(deck, tables, params).items():
@@ -620,7 +623,7 @@ def main(argv=None) -> int:
             started = time.time()
             report = run_playback([parse_instance(text) for text in arguments.instance], arguments.process,
                                   arguments.temp, workdir=arguments.build / "checks" / "playback",
-                                  cache=arguments.build / "tables")
+                                  cache=cache_folder(arguments.build))
             passed, text = report.passed, report.text() + f"\n({time.time() - started:.0f} s)"
     except KitrapError as error:
         print(f"table playback could not run: {error}", file=sys.stderr)

@@ -7,14 +7,15 @@ netlists (trapped and twin) through the solver in one batch, so both share one t
 
 import argparse
 import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import corners as corner_files
 from .. import kit, ngspice
-from ..characterise import ArcPoint, START, arc_deck, arc_figures, arc_params, cell_text, load_cells
+from ..arcs import ArcPoint, arc_deck, arc_figures, arc_params
+from ..cells import cell_text, load_cells
+from ..decks import START
 from ..errors import KitrapError
 from ..flow import corner_tables, write_netlist
 from ..spice.values import EXPRESSION, number

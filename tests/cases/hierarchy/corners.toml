@@ -1,0 +1,17 @@
+# The two-level buffer at tt with a trap on the pull-up of its second stage's leaf inverter
+
+[[configuration]]
+name = "hierarchy"
+cells = ["kitrap_buf2_h", "kitrap_buf2_flat"]
+corners = ["tt_025C_1v80_deep"]
+
+[[corner]]
+name = "tt_025C_1v80_deep"
+process = "tt"
+vdd = 1.80
+temp = 25
+
+[[corner.trap]]
+cell = "kitrap_buf2_h"
+device = "x_second.x_cell.XP"
+count = 300
