@@ -2,9 +2,10 @@ Design review findings
 ======================
 
 The design review of the plan found twelve cases in which the first plan failed, a second round on
-the changed engine, the table reach and the slice's work items found five more, and a review of the
-engine at slice scale found three (findings 18 to 20, in their own section below). Each was worked through
-with short ngspice runs on sky130A. The plan was changed for every one of them, and the table below
+the changed engine, the table reach and the slice's work items found five more, a review of the engine
+at slice scale found three (findings 18 to 20, in their own section below), and a third review of the
+plan found five (findings 21 to 25, in the last section). The first three rounds worked each case
+through with short ngspice runs on sky130A. The plan was changed for every one of them, and the table below
 gives the failing case, the change and the test or run that now holds the project to it. Findings whose
 test belongs to a part that is not built yet stand on the pending list under the key given, until the
 part and its test exist.
@@ -724,3 +725,67 @@ delays by nothing in seven digits, and a trap's paired shift in the column came 
 without the bypass. The 64- and 256-stage chains converged by plain Newton, and the column needed gmin
 stepping. ngspice needs the decks' 5 ps step for its own accuracy, since at a 10 ps cap its 64-stage
 delay moved by 0.29%, so the benchmark keeps the step for both engines.
+
+Third review of the plan
+------------------------
+
+The third round read the plan as changed for the measured engine, the CI budget, the repository's layers
+and the wire loads, with the two work items before the slice, the code and signoff's documentation. One
+fresh reviewer reported five faults. Finding 21 rested on a loaded run and was settled by an idle run,
+and the plan was changed for the other four.
+
+.. list-table:: Third review of the plan
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The README's stage times came from a run held to two cores while ``kitrap compare`` ran on the
+       other six (49.2 minutes, commit dbcc111), against the plan's 25 minutes for the leaf cells.
+     - medium
+     - A clean clone of 14fdc7e held to two cores of an idle machine took 20.4 minutes, so the bound
+       holds. Budgets and the README's stage table take idle runs only, on all cores and held to two.
+     - ``.ci/run``, which prints every stage's time, and the README's stage table, which gives both
+       runs with their commits.
+   * - 22
+     - The slice's device-table row counted two new process and temperature pairs at 2 minutes, while
+       the slice adds about 50 surfaces at about 13 worker-seconds each.
+     - high
+     - The row counts surfaces at the measured cost, 6 minutes, and the stage prints its sweep count
+       and time.
+     - The budget table of the plan. The printed sweep count and time are pending as
+       ``review/table_surface_budget``.
+   * - 23
+     - signoff's copies of the project leave out every built file over 1 MB, which is every device
+       table, so the fault build of the cells swept its tables again (121 s of signoff's 133 s on
+       8 cores).
+     - high
+     - A build reads its tables from the folder that ``KITRAP_TABLES`` names when it is set, an
+       absolute path that the main build and signoff's copies both see. The Makefile and ``.ci/run``
+       set it to the main build's tables for signoff. Table names are content hashes and every write
+       is an atomic rename, and two processes that need one table wait on its lock.
+     - ``tests/test_tables.py``, where a build given a warm cache through ``KITRAP_TABLES`` sweeps
+       nothing and a folder that is missing, relative or not writable stops with its name.
+   * - 24
+     - The plan said that signoff does not simulate the slice's constraints. At one grid point it
+       simulates each setup and hold and wants the cell disturbed 30% short of it, and with ADDR setup
+       the larger of a write's and a read's, a read probe 30% short still works.
+     - medium
+     - The plan says what signoff does. The slice's configuration gives its own vectors, so signoff's
+       logic run follows our write and read sequence, and our constraint gate judges the slice's
+       constraints against a direct ngspice bisection.
+     - The slice's signoff configuration. Pending as ``review/slice_vectors``.
+   * - 25
+     - The probe stimulus, the relaxed separation, the pass rule and the lockstep search lived in the
+       flip-flop module, and the slice's reduced bench is six such flops probed by the same rule, so
+       the rule that no procedure imports another would force a copy.
+     - medium
+     - These sit in a constraint layer (``kitrap/constraint.py``) beside the search and below the
+       flip-flop and slice procedures. The cell list, the deck layer and the procedures for arcs,
+       pins and flip-flops are modules of their own.
+     - ``tests/test_layers.py``, which holds every module to the imports of its layer and below and
+       fails when one procedure imports another.

@@ -51,8 +51,12 @@ file and writes Liberty per configuration and corner as `build/lib/CONFIG/CORNER
 of each cell as `build/verilog/CELL.v`, and the flat netlist that was characterised as
 `build/CORNER/CELL.sp`. Every input is read and checked before the first simulation, and no library is
 written unless every corner has run. The device tables of every corner are swept first, and then each
-cell at each corner runs on a pool of worker processes, as many as `KITRAP_WORKERS` (2 by default, which
-is also the number of ngspice runs at a time). Each cell has its own load index, which runs from the grid's
+cell at each corner runs on a pool of worker processes, as many as `KITRAP_WORKERS`, which is also the
+number of ngspice runs at a time, each with one thread. By default that is the number of cores the process
+may use (its affinity, and no more than a CPU quota where its cgroup sets one), and a value that is not a
+positive whole number stops with a message. `make test` runs pytest on as many workers through
+pytest-xdist, and two processes that need the same device table wait on its lock instead of sweeping it
+twice. Each cell has its own load index, which runs from the grid's
 first load to the cell's max_capacitance, the load at which its output transition reaches the library's
 max_transition of 1.5 ns at the slowest input slew. That value is measured at every corner and written
 on the output pin. An arc deck's window comes from the slowest point of its table, and a point whose
@@ -63,6 +67,13 @@ measured error, which is also the row that signoff takes for a cell left out. `-
 the same decks in ngspice instead of our solver. `--build` names another folder for everything that is
 written, and `kitrap check` and `kitrap compare` take the same `--build` to read what was written there.
 The Makefile passes `BUILD` and `CORNERS` on (`make lib BUILD=build/x`).
+
+An own cell may be hierarchical. Its file may hold subcircuits besides the cell's own, and it may
+instance the other own cells of the cell list. An instance is looked up in the cell's own file first and
+then in the files of the other own cells, where one subcircuit defined in two of them stops the run. The
+flattened cell names a device by its path, as in `x_row5.x_cell.XPG`, and a trap names it the same way.
+An own subcircuit is never instanced with `m=`, which ngspice can drop, so a wider device is written as
+repeated instances, and an `m=` stops the run with its file and line.
 
 A flip-flop (kitrap_dff_1, and the kit's dfxtp_1 as its reference) names its clock, its data input and the
 four nodes of its two latches in `cells/cells.toml`. Every deck of a flip-flop sets those nodes with `.ic`
@@ -109,7 +120,13 @@ The sign-off of the cells configuration is `make signoff`, which runs
 and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 stands in `signoff/pending`, which also lists every part of the specification that is not built yet and
 every measured miss with its error. The wrong-sign trap fault (`tests/faults/trap_sign.patch`) is one of
-its fault entries. CI runs all of this in order through `.ci/run`, which calls `make test`.
+its fault entries. signoff builds each fault in a copy of the project that leaves out every file over
+1 MB, which is every device table, so `make signoff` and `.ci/run` set `KITRAP_TABLES` to the absolute
+path of the main build's table folder, and the fault's build reads the tables from there instead of
+sweeping them again. Any run takes its tables from `KITRAP_TABLES` when it is set, and it must name an
+existing folder that can be written. Tables are named by a hash of what they hold and written by an
+atomic rename, so runs can share the folder. CI runs all of this in order through `.ci/run`, which calls
+`make test`.
 
 ## Engine
 
@@ -143,7 +160,7 @@ equal at tt, ss and ff.
 
 | Path | Contents |
 |---|---|
-| `kitrap/` | the Python package: kit and model reading, traps, corners, SPICE parser and writer, device tables, solver, measurement, characterisation, Liberty and Verilog writers, reports, command line |
+| `kitrap/` | the Python package, in layers (below) |
 | `decks/` | SPICE deck templates |
 | `bench/` | deck templates of the solver benchmark: an inverter chain and a 16-row column |
 | `cells/` | our own leaf cells as SPICE subcircuits (inverter, nand2, nand3 and the input register's flip-flop), and the list of cells with their grid |
@@ -155,6 +172,18 @@ equal at tt, ss and ff.
 | `Makefile` | set-up, the main job, tests, checks and sign-off |
 | `.ci/run` | the CI script |
 | `build/` | everything that is generated, never committed |
+
+The package is layered as a characteriser usually is, and a module imports only from its own layer and
+those below it (`tests/test_layers.py` holds it to that).
+
+| Layer | Modules |
+|---|---|
+| inputs | `kit` (models and cards), `traps`, `corners`, `spice/` (parser, flattener, writer, measures), `logic` |
+| engine | `tables` (device tables, their sweep and cache, the sweep's gmin), `kernels`, `sparse`, `solver`, `ngspice` |
+| cells and decks | `cells` (the cell list, its grid and each cell's netlist), `decks` (templates filled for a cell and corner, run in either engine) |
+| constraints | `search` (the lockstep bisection), `constraint` (probe stimulus, relaxed separation, pass rule and search of setup, hold and pulse widths) |
+| procedures | `arcs` (delay, transition and energy tables, max_capacitance), `pins` (capacitance and leakage), `sequential` (the flip-flop's ff group, constraints and pulse widths), none importing another |
+| top | `flow` (corner jobs and the written views), `liberty`, `verilog`, `report`, `bench`, `checks/`, `cli` |
 
 ## Stage times
 
