@@ -19,7 +19,7 @@ import numpy as np
 from .errors import KitrapError, TableError
 
 DECK = Path(__file__).resolve().parent.parent / "decks" / "table_sweep.sp"
-FORMAT = 9
+FORMAT = 10
 
 
 def sweep_gmin(deck: Path = DECK) -> float:
@@ -684,8 +684,12 @@ def astuple_key(instance: Instance) -> tuple:
 def _sweep_all(jobs, models, process, temp, vdd_max, spacing, cache, workers):
     from .ngspice import default_workers
 
+    # One device a deck. ngspice converges each DC point on the whole circuit, so currents far below its
+    # abstol came out of a grouped sweep as they pleased the other devices of the deck: kit nand3_1's
+    # A&B&!C leakage at ff, -40 C was 1.0e-4 nW or 0.042 nW depending on the worker count. A table must
+    # follow from its key alone, since the cache is shared by name.
     workers = max(1, min(workers or default_workers(), len(jobs)))
-    groups = [jobs[k::workers] for k in range(workers)]
+    groups = [[job] for job in jobs]
 
     def work(item):
         number, group = item

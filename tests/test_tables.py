@@ -1053,3 +1053,37 @@ def test_local_cubic_on_the_current_misses_where_our_spline_holds(gate_sweep_err
     _, raw, spline = gate_sweep_errors
     assert spline[0] < 1.0, f"spline error {describe(spline)}"
     assert raw[0] > 1.0, f"Catmull-Rom on the current at most {describe(raw)}"
+
+
+# A table follows from its key alone
+
+def test_every_device_is_swept_in_a_deck_of_its_own(tmp_path, monkeypatch):
+    decks = []
+
+    def record(instances, process, temp, vdd_max, spacing, folder, models):
+        decks.append(list(instances))
+        return {instance: small_surface() for instance in instances}
+
+    monkeypatch.setattr(tables_module, "sweep", record)
+    monkeypatch.setattr(tables_module, "save_surface", lambda *arguments: None)
+    jobs = [tables_module._Job(instance, tmp_path / f"{number}.npz", {})
+            for number, instance in enumerate([NFET, PFET, NFET.swapped()])]
+    tables_module._sweep_all(jobs, STUB_MODELS, "tt", 25, 1.98, SPACING, tmp_path, workers=2)
+    assert sorted(len(deck) for deck in decks) == [1, 1, 1]
+    assert sorted(deck[0].describe() for deck in decks) == sorted(job.instance.describe() for job in jobs)
+
+
+@pytest.mark.ngspice
+def test_a_table_is_the_same_whatever_else_is_swept_with_it(tmp_path):
+    # the kit nand3_1's devices at ff, -40 C, whose leakage in the all-but-C state moved 400 times when
+    # both shared one sweep deck
+    nfet = Instance("sky130_fd_pr__nfet_01v8", 0.65, 0.15)
+    pfet = Instance("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15)
+    models = kit.models_path()
+    build_tables([nfet], "ff", -40, cache=tmp_path / "alone", workers=1, models=models)
+    build_tables([nfet, pfet], "ff", -40, cache=tmp_path / "together", workers=1, models=models)
+    alone = sorted((tmp_path / "alone").glob("*.npz"))
+    assert len(alone) == 1
+    with np.load(alone[0]) as first, np.load(tmp_path / "together" / alone[0].name) as second:
+        for name in ("coefficients", "junction_coefficients"):
+            assert np.array_equal(first[name], second[name]), name

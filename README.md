@@ -124,8 +124,12 @@ its fault entries. signoff builds each fault in a copy of the project that leave
 1 MB, which is every device table, so `make signoff` and `.ci/run` set `KITRAP_TABLES` to the absolute
 path of the main build's table folder, and the fault's build reads the tables from there instead of
 sweeping them again. Any run takes its tables from `KITRAP_TABLES` when it is set, and it must name an
-existing folder that can be written. Tables are named by a hash of what they hold and written by an
-atomic rename, so runs can share the folder. CI runs all of this in order through `.ci/run`, which calls
+existing folder that can be written. Tables are named by a hash of their device, process, temperature,
+models and sweep, and written by an atomic rename, so runs can share the folder. For the same reason each
+device is swept in a deck of its own. ngspice converges a DC point on the whole circuit, so in a deck
+shared with other devices the currents far below its abstol followed those devices, and the kit nand3_1's
+A&B&!C leakage at ff, -40 C came out as 0.042 nW from tables that six workers swept in shared decks,
+against 1.0e-4 nW from tables swept alone and from ngspice on the same leakage deck. CI runs all of this in order through `.ci/run`, which calls
 `make test`.
 
 ## Engine
