@@ -191,21 +191,25 @@ those below it (`tests/test_layers.py` holds it to that).
 
 ## Stage times
 
-These are the stage times that `.ci/run` printed on a clean clone of commit dbcc111, with an empty HOME
-and two worker processes (`KITRAP_WORKERS=2`, the default), held to two cores of an 8-core machine
-(`taskset -c 0,1`) while `kitrap compare` ran on the other six. The unit tests include the first
-compilation of the kernels and the table sweeps of the engine tests. The same characterisation with its
-device tables already swept took 465 s on two cores, so the sweeps of the 9 cells at 3 corners take about
-800 s. The constraint gate takes 263 s of the own checks, and signoff's faults check 287 s of its stage.
+These are the stage times that `.ci/run` printed on clean clones of commit b6cd350 with an empty HOME,
+on an 8-core machine that ran nothing else: once on every core (eight workers by default) and once held
+to two of them (`taskset -c 0,1`, whose affinity gives two workers). Each run sweeps every device table
+afresh, in the unit tests and in the characterisation, and its unit tests include the first compilation
+of the kernels. The leaf cells must stay within 25 minutes on two cores.
 
-| Stage | Time |
-|---|---|
-| install | 33 s |
-| unit tests (`make test`, 857 passed and 4 expected failures) | 791 s |
-| characterise (`make lib`, 3 corners, 9 cells, device tables swept afresh, max_capacitance searched) | 1,264 s |
-| own checks (`make check`) | 522 s |
-| signoff | 343 s |
-| sum of the stages | 2,953 s |
+| Stage | 8 cores | 2 cores |
+|---|---|---|
+| install | 16 s | 16 s |
+| unit tests (`make test`, 938 passed and 4 expected failures) | 164 s | 280 s |
+| characterise (`make lib`, 3 corners, 9 cells, max_capacitance searched) | 227 s | 699 s |
+| own checks (`make check`) | 118 s | 211 s |
+| signoff | 41 s | 57 s |
+| sum of the stages | 566 s | 1,263 s |
+
+The constraint gate takes 46 s of the own checks on eight cores and 107 s on two, and table playback 23 s
+and 54 s. signoff's faults check took 31 s and 32 s, because the fault's build reads the main build's
+tables through `KITRAP_TABLES`. The same faults check without it, at the code of commit a3ae8d6 on eight
+cores, took 103 s, since its build swept the tables again in signoff's copy.
 
 ## Benchmark
 
