@@ -11,6 +11,7 @@ from .logic import Function
 
 SUPPLIES = {"vgnd": "vgnd", "vnb": "vgnd", "vpwr": "vpwr", "vpb": "vpwr"}
 DEVICE_PREFIX = "sky130_fd_pr__"
+PIN_LOAD = 2                 # grid position of the load of the pin capacitance runs and the flop probes
 
 
 @dataclass

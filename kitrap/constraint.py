@@ -10,7 +10,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .cells import CellSpec, Grid
+from .cells import PIN_LOAD, CellSpec, Grid
 from .decks import DECKS, START, STEP, deck_fields, fill_path, latch_params, run_deck, write_deck
 from .errors import MeasureError
 from .search import BRACKET, search
@@ -24,7 +24,6 @@ FAR = 1e-6                   # s, the time of an edge that a bench does not use
 TIME_STEP = 1e-15            # s between PWL corners that fall together
 MAY_FAIL = ("clock_to_q",)
 PROBE = DECKS / "flop_probe.sp"
-PROBE_LOAD = 2               # grid position of the output load, that of the pin capacitance runs
 
 
 @dataclass(frozen=True)
@@ -134,7 +133,7 @@ def verdict(result: dict, probe: Probe, reference: float, vdd: float) -> bool:
 def probe_deck(spec: CellSpec, corner, netlist: Path, grid: Grid, folder: Path, template: Path = PROBE) -> Path:
     fields = deck_fields(spec, corner, netlist, f"kitrap {spec.name} setup, hold and pulse width probe at "
                                                  f"{corner.name}", folder)
-    text = fill_path(template, **fields, load=f"{grid.load[PROBE_LOAD] * 1e-12:g}", data=spec.data[0].lower(),
+    text = fill_path(template, **fields, load=f"{grid.load[PIN_LOAD] * 1e-12:g}", data=spec.data[0].lower(),
                      clock=spec.clock.lower())
     return write_deck(folder / f"{spec.name}.probe.sp", text)
 

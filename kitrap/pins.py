@@ -2,15 +2,14 @@
 
 from pathlib import Path
 
-from .cells import CellSpec, Grid
+from .cells import PIN_LOAD, CellSpec, Grid
 from .decks import START, deck_fields, fill, latch_params, level_sources, ramp_sources, run_deck, write_deck
 from .errors import MeasureError
 from .logic import when
 from .results import Leakage, Pin
 from .tables import GMIN
 
-PINCAP_TRANSITION = 3        # grid positions of the slew and load the pin capacitance is taken at
-PINCAP_LOAD = 2
+PINCAP_TRANSITION = 3        # grid position of the slew the pin capacitance is taken at
 LEAKAGE_STATES = ((False, False, False), (False, True, True), (True, False, True))   # clock, data, state
 
 
@@ -19,7 +18,7 @@ def pincap_deck(spec: CellSpec, corner, netlist: Path, grid: Grid, pin: str, fol
     text = fill("pincap.sp", **deck_fields(spec, corner, netlist, f"kitrap {spec.name} pin {pin} capacitance "
                                             f"at {corner.name}", folder),
                 slew=f"{grid.transition[PINCAP_TRANSITION] * 1e-9:g}",
-                load=f"{grid.load[PINCAP_LOAD] * 1e-12:g}", levels=levels, inputs=inputs,
+                load=f"{grid.load[PIN_LOAD] * 1e-12:g}", levels=levels, inputs=inputs,
                 source=f"v{pin.lower()}", tstop=f"{START + 4 * grid.transition[PINCAP_TRANSITION] * 1e-9 + 2e-9:g}")
     return write_deck(folder / f"{spec.name}.pincap_{pin}.sp", text)
 

@@ -480,8 +480,6 @@ def cache_folder(build: Path) -> Path:
         raise TableError(f"{where} does not exist")
     if not folder.is_dir():
         raise TableError(f"{where} is not a folder")
-    if not os.access(folder, os.W_OK | os.X_OK):
-        raise TableError(f"{where} is a folder that this process cannot write")
     try:
         _write_probe(folder)
     except OSError as error:
@@ -490,8 +488,7 @@ def cache_folder(build: Path) -> Path:
 
 
 def _write_probe(folder: Path):
-    # os.access answers yes to root whatever the folder's mode, so we also make and remove a
-    # small file
+    # a small file made and removed, since os.access answers yes to root whatever the folder's mode
     handle, name = tempfile.mkstemp(prefix=".probe-", dir=folder)
     os.close(handle)
     os.unlink(name)
@@ -689,24 +686,18 @@ def _sweep_all(jobs, models, process, temp, vdd_max, spacing, cache, workers):
     # A&B&!C leakage at ff, -40 C was 1.0e-4 nW or 0.042 nW depending on the worker count. A table must
     # follow from its key alone, since the cache is shared by name.
     workers = max(1, min(workers or default_workers(), len(jobs)))
-    groups = [[job] for job in jobs]
 
     def work(item):
-        number, group = item
+        number, job = item
         # a folder of this process alone, as two jobs may sweep into one cache at once
         folder = cache / f"run-{os.getpid()}-{number}"
-        surfaces = sweep(group_instances(group), process, temp, vdd_max, spacing, folder, models)
-        for job in group:
-            save_surface(job.path, surfaces[job.instance], job.meta)
+        surfaces = sweep([job.instance], process, temp, vdd_max, spacing, folder, models)
+        save_surface(job.path, surfaces[job.instance], job.meta)
         shutil.rmtree(folder, ignore_errors=True)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        for _ in pool.map(work, enumerate(groups)):
+        for _ in pool.map(work, enumerate(jobs)):
             pass
-
-
-def group_instances(group) -> list[Instance]:
-    return [job.instance for job in group]
 
 
 def sweep_deck(instances, process, temp, vdd_max, spacing, models) -> str:

@@ -860,8 +860,8 @@ def test_bad_kitrap_tables_fails(tmp_path, monkeypatch, name, problem):
 
 
 def test_kitrap_tables_that_cannot_be_written_fails(tmp_path, monkeypatch):
-    # The folder loses its write permission, which os.access reports to any user but root. Root passes
-    # that, so the probe file is refused too, as a read-only mount would refuse it.
+    # The folder loses its write permission, which refuses the probe file to any user but root. Root
+    # writes it all the same, so the probe is refused here as a read-only mount would refuse it.
     folder = tmp_path / "tables"
     folder.mkdir()
     folder.chmod(0o500)
