@@ -27,8 +27,10 @@ part and its test exist.
      - SAE is fired by a bitline detector, so the access time follows the read current. The trap
        shift is checked at the trapped row's own read with counts large enough to beat the
        twin-against-twin scatter, and a pfet site is included.
-     - The trap shift check on the slice and the planted W*L fault. Pending as
-       ``slice/block/bitline_detector`` and ``fault/w_times_l``.
+     - The detector is drawn in ``cells/kitrap_sram16x1.sp``, and the functional run stops a read
+       whose SAE does not fire while CLK is high and a write on which SAE fires
+       (``tests/test_slice.py``). The trap shift check on the slice and the planted W*L fault are
+       pending as ``review/trap_shift_untrapped_read`` and ``fault/w_times_l``.
    * - 2
      - Operating-point charges of BSIM4 are intrinsic only. A 1.0/0.15 nfet gave Cgg of 0.38 fF
        against 0.88 fF from an AC run, and no Cgd at all.
@@ -103,15 +105,19 @@ part and its test exist.
      - medium
      - WLEN is CLK AND a delayed CLK, so it falls with CLK, and precharge starts only once the word
        line is low.
-     - A slice bench of the word line and precharge. Pending as ``slice/block/control``.
+     - The functional run holds every cycle to it: when the precharge gate falls through 0.8 VPWR
+       after CLK falls, the cycle's word line must be below 10% of VPWR, and a cycle just past that
+       stops (``tests/test_slice.py``). Our solver's run of the first slice netlist stopped there,
+       which moved the clock's nfet to the bottom of the precharge stack (``doc/slice.rst``).
    * - 10
      - 1000 traps on a sense input gave a 128 mV offset, more than the split, so the read failed and
        the corner stopped as a missing measure.
      - medium
      - A functional run reads and writes every trapped row at relaxed timing, and a corner that fails
        it stops with the count, the split and the offset.
-     - The functional run, with a test just past the count that breaks the read. Pending as
-       ``slice/functional``.
+     - The functional run of the trap-free corners stops with the cycle, the word, the expected and
+       read values and the split (``tests/test_slice.py``). Its stop with the trap count and offset
+       of a trap corner is pending as ``slice/functional``.
    * - 11
      - A 1% current error moves the ss period of about 2.5 ns by 25 ps, far beyond 5 ps.
      - medium
@@ -695,7 +701,9 @@ faults were shown. The reviewer did not run our solver at ss or ff, the 1,000-st
      - ``tests/test_engine.py``, where ``tests/cases/engine/idle_column.sp`` must stop with that error
        and the same cells set by ``.ic`` keep their data. The flip-flop decks set both nodes of both
        latches from the cell list, and a list without all four fails (``tests/test_sequential.py``).
-       The slice's decks are pending as ``review/latch_start``.
+       The slice's functional deck sets both nodes of every word, of both latches of each of the
+       six flip-flops and of the SR latch before DOUT
+       (``tests/test_slice.py::test_deck_holds_the_cycles_and_starts_every_latch``).
    * - 19
      - A reference worker still runs one ngspice process a deck. Each process loads the cut-down
        library in 0.15 to 0.29 s against 8 to 11 s for the kit's whole section, but the plan says a

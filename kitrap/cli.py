@@ -37,9 +37,11 @@ def characterise(args, argv) -> int:
 
 
 def compare(args, argv) -> int:
+    started = time.time()
+    if args.slice:
+        return compare_slice(args, argv, started)
     from .flow import left_out, plan
     from .report import compare_corners, write_cells_report, write_csv
-    started = time.time()
     entries = compare_corners(args.corners, args.build)
     _, jobs = plan(args.corners)
     omitted = [f"{spec.name} at {job.corner.name}" for job in jobs for spec in job.cells
@@ -48,6 +50,37 @@ def compare(args, argv) -> int:
     path = write_cells_report(args.output, entries, command_line(argv), commit(), grid_points, omitted)
     for written in (path, grid_points):
         print(f"wrote {written}")
+    print(f"compare: {time.time() - started:.0f} s")
+    return 0
+
+
+def compare_slice(args, argv, started) -> int:
+    """Both engines on the slice's functional deck of each corner, at the deck's step limit and at a finer
+    one, each run on a process and a deck folder of its own, so that their times are taken side by side."""
+    from concurrent.futures import ProcessPoolExecutor
+    from multiprocessing import get_context
+
+    from .flow import corner_tables, run_functional, slice_plan, write_netlist
+    from .ngspice import default_workers
+    from .report import functional_text
+    from .slice import FINE_STEP, MAX_STEP
+
+    jobs = slice_plan(args.corners)
+    if not jobs:
+        raise KitrapError(f"{args.corners} has no configuration of the slice")
+    netlists = {job.corner.name: write_netlist(job.cells[0], job.corner, args.build) for job in jobs}
+    for job in jobs:
+        corner_tables([netlists[job.corner.name]], job.corner, args.build)
+    runs = [(job, engine, step) for job in jobs for engine in ("kitrap", "ngspice") for step in (MAX_STEP, FINE_STEP)]
+    with ProcessPoolExecutor(max_workers=min(default_workers(), len(runs)), mp_context=get_context("spawn")) as pool:
+        futures = [pool.submit(run_functional, job, engine, args.build, netlists[job.corner.name], None,
+                               args.build / "decks" / job.corner.name / f"{engine}_{step * 1e12:g}ps", step)
+                   for job, engine, step in runs]
+        done = [future.result() for future in futures]
+    by_corner = [done[4 * index:4 * index + 4] for index in range(len(jobs))]
+    args.slice.parent.mkdir(parents=True, exist_ok=True)
+    args.slice.write_text(functional_text(by_corner, command_line(argv), commit()))
+    print(f"wrote {args.slice}")
     print(f"compare: {time.time() - started:.0f} s")
     return 0
 
@@ -83,6 +116,8 @@ def main(argv=None) -> int:
                                                  "that gates nothing")
     report.add_argument("corners", type=Path, nargs="?", default=Path("corners/ci.toml"))
     report.add_argument("--output", type=Path, default=Path("doc/reports/cells.md"))
+    report.add_argument("--slice", type=Path, help="instead, run the slice's functional deck in both engines and "
+                                                    "write this report (doc/reports/slice.md)")
     report.set_defaults(run=compare)
 
     checks = commands.add_parser("check", help="the own checks on the written libraries")

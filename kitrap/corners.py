@@ -132,8 +132,8 @@ def _trap(table, where) -> Trap:
         raise CornerError(f"{where}: row {row!r} is not an integer in {ROWS[0]}..{ROWS[1]}")
     if side not in SIDES:
         raise CornerError(f"{where}: side {side!r} is not one of {', '.join(SIDES)}")
-    raise CornerError(f"{where}: site {site} names a device of the slice, and the slice and its "
-                      f"sites are not built yet")
+    raise CornerError(f"{where}: site {site} names a device of the slice, and the slice's trap sites are "
+                      f"not resolved to its devices yet")
 
 
 def _corner(table, path, index, processes) -> Corner:
@@ -214,7 +214,7 @@ def resolve_traps(corner: Corner, netlist_devices: dict) -> list[Trap]:
     for index, trap in enumerate(corner.traps):
         where = f"corner {corner.name!r}, trap {index + 1}"
         if trap.site is not None:
-            raise CornerError(f"{where}: the slice and its sites are not built yet")
+            raise CornerError(f"{where}: the slice's trap sites are not resolved to its devices yet")
         if trap.cell not in netlist_devices:
             raise CornerError(f"{where}: cell {trap.cell} is not among the characterised cells "
                               f"({', '.join(sorted(netlist_devices))})")

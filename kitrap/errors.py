@@ -32,3 +32,7 @@ class MeasureError(KitrapError):
 
 class SettingError(KitrapError):
     pass
+
+
+class FunctionalError(KitrapError):
+    pass

@@ -13,6 +13,7 @@ from .errors import CornerError, KitrapError
 from .pins import input_pins, leakage
 from .results import Cell, Library, Pin
 from .sequential import characterise_flop
+from .slice import MAX_STEP, SLICE, Functional, check_netlist, functional_run, functional_summary, slice_spec
 
 
 @dataclass
@@ -31,6 +32,8 @@ def plan(corner_file: Path, cell_file: Path = CELLS) -> tuple[Grid, list[Job]]:
     grid, specs = load_cells(cell_file)
     jobs = []
     for configuration in configurations:
+        if SLICE in configuration.cells:
+            continue
         unknown = [name for name in configuration.cells if name not in specs]
         if unknown:
             raise CornerError(f"{corner_file}: configuration {configuration.name} names unknown cells {unknown}")
@@ -40,6 +43,59 @@ def plan(corner_file: Path, cell_file: Path = CELLS) -> tuple[Grid, list[Job]]:
             corner_files.resolve_traps(corner, {spec.name: device_names(spec) for spec in cells})
             jobs.append(Job(configuration.name, corner, cells))
     return grid, jobs
+
+
+def slice_plan(corner_file: Path, cell_file: Path = CELLS) -> list[Job]:
+    """The slice's corner jobs, after its netlist has been checked."""
+    configurations, corners = corner_files.load(corner_file)
+    jobs = []
+    for configuration in configurations:
+        if SLICE not in configuration.cells:
+            continue
+        if configuration.cells != (SLICE,):
+            raise CornerError(f"{corner_file}: configuration {configuration.name} holds the slice with other "
+                              f"cells; the slice takes a configuration of its own")
+        spec = slice_spec(cell_file)
+        check_netlist(spec)
+        for name in configuration.corners:
+            corner = corners[name]
+            corner_files.resolve_traps(corner, {spec.name: device_names(spec)})
+            jobs.append(Job(configuration.name, corner, [spec]))
+    return jobs
+
+
+def run_functional(job: Job, engine: str, build: Path, netlist: Path, tables=None, folder: Path | None = None,
+                   max_step: float = MAX_STEP) -> Functional:
+    """The slice's functional run at one corner on its written flat netlist; without tables given, our solver
+    reads them from the cache."""
+    if engine == "kitrap" and tables is None:
+        tables = corner_tables([netlist], job.corner, build)
+    folder = folder or build / "decks" / job.corner.name
+    return functional_run(job.cells[0], job.corner, netlist, engine, tables, folder, max_step=max_step)
+
+
+def run_slices(jobs: list[Job], engine: str, build: Path, log, pool: bool = False) -> list[Functional]:
+    """Every slice corner, on a pool of worker processes with pool; the tables are swept first."""
+    from concurrent.futures import ProcessPoolExecutor
+    from multiprocessing import get_context
+
+    from .ngspice import default_workers
+
+    workers = min(default_workers(), len(jobs))
+    netlists = [write_netlist(job.cells[0], job.corner, build) for job in jobs]
+    if not pool or workers <= 1:
+        results = [run_functional(job, engine, build, netlist) for job, netlist in zip(jobs, netlists)]
+    else:
+        if engine == "kitrap":
+            for job, netlist in zip(jobs, netlists):
+                corner_tables([netlist], job.corner, build)
+        with ProcessPoolExecutor(max_workers=workers, mp_context=get_context("spawn")) as executor:
+            futures = [executor.submit(run_functional, job, engine, build, netlist)
+                       for job, netlist in zip(jobs, netlists)]
+            results = [future.result() for future in futures]
+    for result in results:
+        print(f"  {result.corner} {SLICE}: {functional_summary(result)}", file=log, flush=True)
+    return results
 
 
 def device_names(spec: CellSpec) -> dict[str, str]:
@@ -224,6 +280,7 @@ def characterise(corner_file: Path, build: Path, engine: str = "kitrap", generat
     log = log or sys.stdout
 
     grid, jobs = plan(corner_file, cell_file)
+    slices = slice_plan(corner_file, cell_file)
     omitted = left_out(pending)
     settings(engine, build)
     libraries = []
@@ -238,6 +295,9 @@ def characterise(corner_file: Path, build: Path, engine: str = "kitrap", generat
                 kept.append(cell)
         library.cells = kept
         libraries.append((job, library))
+    if slices:
+        print(f"functional run of {SLICE} ({engine})", file=log, flush=True)
+        run_slices(slices, engine, build, log, pool)
 
     written = []
     for job, library in libraries:

@@ -45,11 +45,13 @@ def test_good_file():
 
 def test_ci_corners():
     configurations, found = load(ROOT / "corners" / "ci.toml")
-    assert [item.name for item in configurations] == ["cells"]
+    assert [item.name for item in configurations] == ["cells", "slice"]
+    assert configurations[1].corners == ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
     assert {name: (item.process, item.vdd, item.temp, item.traps) for name, item in found.items()} == {
         "tt_025C_1v80": ("tt", 1.80, 25.0, ()),
         "ss_100C_1v60": ("ss", 1.60, 100.0, ()),
         "ff_n40C_1v95": ("ff", 1.95, -40.0, ()),
+        "ss_125C_1v60": ("ss", 1.60, 125.0, ()),
     }
 
 
@@ -124,7 +126,7 @@ def test_trap_limits_are_inclusive(tmp_path, old, new):
     ("duplicate_corner.toml", "corner 'tt_025C_1v80' is defined twice"),
     ("unknown_corner.toml", "configuration 'cells' names unknown corner 'ss_100C_1v60'"),
     ("duplicate_trap.toml", "traps 1 and 2 both name device xn of kitrap_inv_1"),
-    ("site.toml", "trap 1: site pass_gate .* the slice and its sites are not built yet"),
+    ("site.toml", "trap 1: site pass_gate .* the slice's trap sites are not resolved to its devices yet"),
     ("site_bad_row.toml", "trap 1: row 16 is not an integer in 0..15"),
     ("site_bad_side.toml", "trap 1: side 'left' is not one of bl, blb"),
 ])

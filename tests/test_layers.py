@@ -13,10 +13,11 @@ LAYERS = {
     "arcs": {"cells", "decks", "errors", "results"},
     "pins": {"cells", "decks", "errors", "logic", "results", "tables"},
     "sequential": {"cells", "constraint", "errors", "results"},
+    "slice": {"cells", "decks", "errors", "kit", "spice"},
     "solver": {"compiled", "errors", "kernels", "sparse", "spice", "tables"},
     "tables": {"errors", "kit", "ngspice"},
 }
-PROCEDURES = ("arcs", "pins", "sequential")
+PROCEDURES = ("arcs", "pins", "sequential", "slice")
 
 
 def imported(module: str, package: Path = PACKAGE) -> set[str]:

@@ -342,7 +342,21 @@ def test_instance_names():
 # Flat netlists
 
 def renamed(letter, elements):
-    return [replace(element, name=written_name(letter, element.name)) for element in elements]
+    """Elements as the flat netlist writes them: names and inner nodes with underscores for dots."""
+    written = []
+    for element in elements:
+        nodes = {field: getattr(element, field).replace(".", "_") for field in ("d", "g", "s", "b", "a", "plus",
+                                                                                 "minus") if hasattr(element, field)}
+        written.append(replace(element, name=written_name(letter, element.name), **nodes))
+    return written
+
+
+def test_two_inner_nodes_written_alike_stop(tmp_path):
+    circuit = flatten(parse_file(HIER))
+    circuit.nodes.append(circuit.nodes[-1].replace(".", "_"))
+    assert "." in circuit.nodes[-2]
+    with pytest.raises(NetlistError, match="would both be written as"):
+        write_flat(circuit, tmp_path / "flat.sp", "flat", ["a", "y", "vpwr"])
 
 
 def test_write_flat_round_trip(tmp_path):
@@ -354,7 +368,7 @@ def test_write_flat_round_trip(tmp_path):
     assert again.resistors == renamed("r", circuit.resistors)
     assert again.capacitors == renamed("c", circuit.capacitors)
     assert again.vsources == renamed("v", circuit.vsources)
-    assert sorted(again.nodes) == sorted(circuit.nodes)
+    assert sorted(again.nodes) == sorted(node.replace(".", "_") for node in circuit.nodes)
 
 
 def test_write_flat_port_must_be_a_node(tmp_path):
@@ -382,10 +396,10 @@ def test_gate_source_in_series(tmp_path):
     assert len(circuit.vsources) == 2 and gate not in circuit.nodes
 
     path = write_flat(trapped, tmp_path / "trapped.sp", "trapped", ["a", "y", "vpwr"])
-    assert "vtrap_x xbuf.mid xbuf.xi2.x0_gtrap DC 0.05" in path.read_text().splitlines()
+    assert "vtrap_x xbuf_mid xbuf_xi2_x0_gtrap DC 0.05" in path.read_text().splitlines()
     again = flatten(parse_file(path, title=False), top="trapped")
-    assert again.vsources[-1] == Source("vtrap_x", "xbuf.mid", gate, Dc(0.05))
-    assert next(mos for mos in again.mos if mos.name == "xbuf_xi2_x0").g == gate
+    assert again.vsources[-1] == Source("vtrap_x", "xbuf_mid", "xbuf_xi2_x0_gtrap", Dc(0.05))
+    assert next(mos for mos in again.mos if mos.name == "xbuf_xi2_x0").g == "xbuf_xi2_x0_gtrap"
 
 
 @pytest.mark.parametrize("device, name, message", [

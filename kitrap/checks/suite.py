@@ -122,9 +122,39 @@ def _paths_stage(corner_file: Path, build: Path):
     return not failures and all(result.passed for result in results), text.rstrip()
 
 
+# ngspice takes about 6 minutes on one core for the 112 cycles at a 20 ps step limit, so CI runs one corner:
+# the slowest, whose reads come closest to the end of the clock's high phase
+FUNCTIONAL_SAMPLE = "ss_125C_1v60"
+
+
+def _functional_stage(corner_file: Path, build: Path):
+    from ..flow import run_functional, slice_plan
+    from ..slice import SLICE, functional_summary
+
+    jobs = [job for job in slice_plan(corner_file) if job.corner.name == FUNCTIONAL_SAMPLE]
+    if not jobs:
+        return False, f"could not run: {corner_file} has no slice corner {FUNCTIONAL_SAMPLE}"
+    lines = []
+    for job in jobs:
+        netlist = netlist_path(job.corner.name, SLICE, build)
+        folder = build / "checks" / "functional" / job.corner.name
+        result = run_functional(job, "ngspice", build, netlist, folder=folder)
+        lines.append(f"{job.corner.name} {SLICE} (ngspice): {functional_summary(result)}")
+    lines.append(f"ngspice ran the functional deck of {FUNCTIONAL_SAMPLE} only; our solver ran every slice corner "
+                 f"in kitrap characterise")
+    return True, "\n".join(lines)
+
+
 def run_all(corner_file: Path, trap_file: Path, build: Path) -> int:
+    from ..flow import slice_plan
+    from ..slice import SLICE
+
     _, jobs = plan(corner_file)
     check_characterised(corner_file, jobs, build)
+    for job in slice_plan(corner_file):
+        if not netlist_path(job.corner.name, SLICE, build).is_file():
+            raise KitrapError(f"{build} holds no flat netlist of {SLICE} at {job.corner.name}: run kitrap "
+                              f"characterise {corner_file} --build {build} first")
     results = [
         _stage("pin capacitance and leakage", _pinleak_stage, corner_file, build),
         _stage("table playback", _playback_stage, corner_file, build),
@@ -132,5 +162,6 @@ def run_all(corner_file: Path, trap_file: Path, build: Path) -> int:
         _stage("mapping", _mapping_stage, corner_file, build),
         _stage("constraints", _constraints_stage, corner_file, build),
         _stage("timed paths", _paths_stage, corner_file, build),
+        _stage("functional run in ngspice", _functional_stage, corner_file, build),
     ]
     return 0 if all(results) else 1

@@ -32,6 +32,20 @@ def flat_lines(circuit: Circuit, subckt_name: str, ports) -> list[str]:
              f".subckt {subckt_name} {' '.join(ports)}"]
     used: dict[str, str] = {}
 
+    # Inner nodes are written with underscores too, as an extracted netlist names them, because signoff
+    # renames a bench's probe of an inner node (v(xdut.x_row5.q)) to that form.
+    nodes: dict[str, str] = {}
+    for node in circuit.nodes:
+        written = node.replace(".", "_")
+        if written in nodes.values():
+            other = next(name for name, spelling in nodes.items() if spelling == written)
+            raise NetlistError(f"flat netlist {subckt_name}: nodes {node} and {other} would both be written as "
+                               f"{written}")
+        nodes[node] = written
+
+    def node(name):
+        return nodes.get(name, name)
+
     def name_of(letter, name):
         written = written_name(letter, name)
         if written in used:
@@ -42,15 +56,17 @@ def flat_lines(circuit: Circuit, subckt_name: str, ports) -> list[str]:
 
     # devices, w and l in um for the kit's scale of 1u
     for mos in circuit.mos:
-        lines.append(f"{name_of('x', mos.name)} {mos.d} {mos.g} {mos.s} {mos.b} {mos.model} "
+        lines.append(f"{name_of('x', mos.name)} {node(mos.d)} {node(mos.g)} {node(mos.s)} {node(mos.b)} {mos.model} "
                      f"w={_number(mos.w)} l={_number(mos.l)} nf={mos.nf} ad={_number(mos.ad)} "
                      f"as={_number(mos.as_)} pd={_number(mos.pd)} ps={_number(mos.ps)}")
     for letter, group in (("r", circuit.resistors), ("c", circuit.capacitors)):
         for element in group:
-            lines.append(f"{name_of(letter, element.name)} {element.a} {element.b} {_number(element.value)}")
+            lines.append(f"{name_of(letter, element.name)} {node(element.a)} {node(element.b)} "
+                         f"{_number(element.value)}")
     for letter, group in (("v", circuit.vsources), ("i", circuit.isources)):
         for source in group:
-            lines.append(f"{name_of(letter, source.name)} {source.plus} {source.minus} {source.wave.spice()}")
+            lines.append(f"{name_of(letter, source.name)} {node(source.plus)} {node(source.minus)} "
+                         f"{source.wave.spice()}")
     lines.append(f".ends {subckt_name}")
     return lines
 

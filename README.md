@@ -186,7 +186,7 @@ those below it (`tests/test_layers.py` holds it to that).
 | engine | `tables` (device tables, their sweep and cache, the sweep's gmin), `kernels`, `sparse`, `solver`, `ngspice` |
 | cells and decks | `cells` (the cell list, its grid and each cell's netlist), `decks` (templates filled for a cell and corner, run in either engine) |
 | constraints | `search` (the lockstep bisection), `constraint` (probe stimulus, relaxed separation, pass rule and search of setup, hold and pulse widths) |
-| procedures | `arcs` (delay, transition and energy tables, max_capacitance), `pins` (capacitance and leakage), `sequential` (the flip-flop's ff group, constraints and pulse widths), none importing another |
+| procedures | `arcs` (delay, transition and energy tables, max_capacitance), `pins` (capacitance and leakage), `sequential` (the flip-flop's ff group, constraints and pulse widths), `slice` (the SRAM slice's netlist checks and functional run), none importing another |
 | top | `flow` (corner jobs and the written views), `liberty`, `verilog`, `report`, `bench`, `checks/`, `cli` |
 
 ## Stage times
