@@ -1095,11 +1095,14 @@ class Transient:
         times, volts, currents = [0.0], [state.volts[:, :batch.node_count]], [self._source_currents(state.flows)]
         backward_euler = True
         history: list[tuple[float, np.ndarray]] = [(0.0, state.unknowns)]
+        # a long run at a small step limit takes its steps from the limit and the run's length, and the count
+        # of steps at that limit alone is added to the allowance
+        allowed = self.options.max_steps + int(np.ceil(tstop / tmax))
         steps = 0
         while t < tstop * (1 - 1e-12):
             steps += 1
-            if steps > self.options.max_steps:
-                raise SolverError(f"{batch.name}: more than {self.options.max_steps} time steps")
+            if steps > allowed:
+                raise SolverError(f"{batch.name}: more than {allowed} time steps")
             next_break = breakpoints[np.searchsorted(breakpoints, t * (1 + 1e-12) + 1e-21, side="right")] \
                 if t < breakpoints[-1] else tstop
             h = min(h, tmax, next_break - t)

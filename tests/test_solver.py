@@ -163,8 +163,11 @@ def test_device_inside_its_table_runs():
 
 
 def test_step_limit_is_a_count():
-    with pytest.raises(SolverError, match="more than 5 time steps"):
-        simulate(circuits(STEP, [{}]), {}, name=str(STEP), options=Options(max_steps=5))
+    # the run takes 86 steps, and the allowance adds the 50 steps of its step limit (8 ns / 50) to max_steps
+    waves, _ = simulate(circuits(STEP, [{}]), {}, name=str(STEP), options=Options(max_steps=36))
+    assert len(waves.time) - 1 == 86
+    with pytest.raises(SolverError, match="more than 85 time steps"):
+        simulate(circuits(STEP, [{}]), {}, name=str(STEP), options=Options(max_steps=35))
 
 
 # Against ngspice

@@ -1,0 +1,173 @@
+The SRAM slice
+==============
+
+kitrap_sram16x1 is a memory of 16 words of one bit, drawn as a schematic in ``cells/kitrap_sram16x1.sp``
+from the kit's nfet_01v8 and pfet_01v8. Every device carries its drain and source areas and perimeters, a
+contacted diffusion reaching 0.29 um past the gate and a node inside a series stack 0.21 um long. The
+slice instances our leaf cells (kitrap_inv_1, kitrap_nand2_1, kitrap_nand3_1 and kitrap_dff_1) and
+flattens to 560 transistors and 32 wiring capacitors. A wider device is written as repeated instances,
+never with ``m=``.
+
+The cycle
+---------
+
+The rising edge of CLK starts a read or a write. The input register captures ADDR, DIN and WE, and the
+precharge of the bitlines is released. WLEN rises once the registered address has gone through the
+predecoders, because it is CLK AND a copy of CLK delayed by four slow inverters. The row nand3 of the
+addressed word then raises its word line.
+
+On a read (WE = 0) the addressed cell pulls BL or BLB down. A cell storing 1 holds its BL-side node q
+high, so a read of 1 discharges BLB. The bitline detector is a nand of BL and BLB with wide pfets and
+narrow series nfets, which trips when either bitline falls to about 0.6 VPWR. Its output reaches SAE only
+while REN (WLEN on a read) is high. SAE fires the latch sense amplifier, whose output on the side of the
+higher bitline falls and sets the SR latch, and DOUT follows the latch through a buffer. The word line
+stays on for the rest of the high phase, so the low bitline goes on to 0 V.
+
+On a write (WE = 1) the write driver pulls BL low for DIN = 0 or BLB low for DIN = 1 while WLEN is high,
+and the cell flips. SAE stays low, so DOUT keeps the value of the last read. There is no write-through.
+
+When CLK falls, WLEN falls with it and the word line drops. SAE resets with REN. The precharge pfets
+turn on only once every word line is low, and they pull both bitlines back to VPWR and equalise them.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - rising edge starts a read or a write
+   * - ADDR[3:0]
+     - input
+     - word address, registered at the rising edge
+   * - DIN
+     - input
+     - write data, registered at the rising edge
+   * - WE
+     - input
+     - 1 for a write, 0 for a read, registered at the rising edge
+   * - DOUT
+     - output
+     - data of the last read, held through writes
+   * - VPWR, VGND
+     - supply
+     - 1.8 V nominal
+   * - VPB, VNB
+     - body
+     - pfet and nfet bodies, tied to VPWR and VGND
+
+Blocks
+------
+
+Each block is a subcircuit of its own. Sizes are W/L in um with L = 0.15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Subcircuit
+     - Devices
+   * - ``kitrap_sram_column``
+     - 16 rows of ``kitrap_sram_cell`` (pull-down nfet 0.64, pass gate nfet 0.42, pull-up pfet 0.42), and
+       0.2 fF of wiring a row on BL and on BLB
+   * - ``kitrap_sram_precharge``
+     - pfets 1.0 from VPWR to BL and to BLB and an equaliser pfet 1.0 between them. Their gate is pulled
+       low by a five-high stack of nfets 1.0 (the clock at the bottom, then one input for each group of
+       four word lines) and pulled high by a pfet 1.0 on the inverted clock and a pfet 0.42 for each
+       group. Each group is a nor4 of its word lines (nfets 0.42, series pfets 1.0)
+   * - ``kitrap_sram_detector``
+     - nand of BL and BLB (series nfets 0.42, pfets 1.0), a kitrap_nand2_1 with REN and a kitrap_inv_1
+       to SAE
+   * - ``kitrap_sram_sense``
+     - tail nfet 1.0 on SAE, input nfets 1.0 on BL and BLB, cross-coupled nfets 0.65 and pfets 0.42, and
+       four pfets 0.42 that precharge both outputs and both inner nodes while SAE is low
+   * - ``kitrap_sram_output``
+     - SR latch of two kitrap_nand2_1 and a kitrap_inv_1 driving DOUT
+   * - ``kitrap_sram_write``
+     - kitrap_nand2_1 of WLEN and WE, kitrap_inv_1 of DIN, two nor2 (nfets 0.42, series pfets 1.0), and
+       pull-down nfets 1.0 on BL and BLB
+   * - ``kitrap_sram_decoder``
+     - two 2-to-4 predecoders (``kitrap_sram_predecoder``, each two kitrap_inv_1 for the complements,
+       four kitrap_nand2_1 and four kitrap_inv_1), and in each row (``kitrap_sram_row``) a
+       kitrap_nand3_1 with WLEN on its A input and a word-line driver (nfet 0.65, pfet 1.0)
+   * - ``kitrap_sram_control``
+     - WLEN delay of four inverters with two nfets 0.42 and two pfets 0.42 in series, a kitrap_nand2_1
+       of CLK and the delayed clock, and four kitrap_inv_1 in parallel driving WLEN. REN is WLEN and the
+       inverted WE (kitrap_inv_1, kitrap_nand2_1, kitrap_inv_1)
+   * - ``kitrap_sram_register``
+     - six kitrap_dff_1 on ADDR[3:0], DIN and WE, clocked by a kitrap_inv_1 followed by two kitrap_inv_1
+       in parallel, whose output is also the clock of the rest of the slice
+
+The plan gives the bitcell, the bitline wiring, the precharge pfets, the sense amplifier's input pair and
+the write driver's nfets, and these are drawn as given. The other sizes were chosen for this netlist.
+
+- WLEN drives sixteen nand3 inputs, so four inverters drive it in parallel.
+- The precharge must not turn on while a word line is still high (finding 9 of the design review), so
+  its gate waits for the four nor4 gates, which see every word line. The clock's nfet was first at the
+  top of the stack. There it shared the gate's charge with the stack, which had been discharged while
+  CLK was high, and the gate dipped as CLK fell while the word line was still up. Our solver's
+  functional run stopped on that at cycle 8 of the tt corner, and the nfet moved to the bottom.
+- The sense amplifier precharges its inner nodes as well as its outputs, so that no charge is left from
+  the previous read.
+
+Two effects of the small bitline capacitance show in the waveforms. The precharge gate's rise couples
+through the three precharge pfets and leaves the floating bitlines above VPWR, and
+the sense amplifier's kick raises the high bitline further when it fires: the split bench below reads BL
+at 1.976 V at tt and 2.142 V at ff when SAE crosses half the supply. Both stay inside the device tables'
+reach of VPWR + 0.5 V.
+
+Timing of a read and a write
+----------------------------
+
+TIMING_TABLE
+
+Functional run
+--------------
+
+Before a corner is characterised, the slice must pass a functional run at relaxed timing. The deck
+(``decks/functional.sp``, filled by ``kitrap/slice.py``) runs 112 cycles of 6 ns with CLK high for half of
+each, 0.1 ns edges, and the inputs changing a quarter period before each rising edge. It writes every word
+with the parity of its address and reads every word, does the same with the inverse, then alternates row
+5 with rows 4, 7, 1 and 13 (the rows that differ from it in one address bit), writing both values to each
+pair and reading both back, and at the end reads every word again. Every word starts at the inverse of
+its first write, every latch of the register and the SR latch start at set levels (``.ic``), and DOUT
+starts at the opposite of the first read.
+
+Each read must fire SAE while CLK is high, leave at least 100 mV between the bitlines in the direction
+of the data when SAE crosses half the supply, and give the expected DOUT within 10% of a rail at the end
+of the cycle. Where the value read differs from the last one, DOUT must switch. Each write must flip its
+word while CLK is high, must not fire SAE and must leave DOUT as it was. In every cycle the word line
+must be below 10% of VPWR when the precharge gate falls through 0.8 VPWR. At the end every word must
+hold its last value. The first cycle that breaks a rule stops the corner with the cycle, the word, the
+expected and read values and the split.
+
+The deck limits the step to 20 ps. At 0.2 ns ngspice's own step control put the word line's rise at 117
+to 218 ps where 20 ps gives 40 ps, and its CLK to DOUT moved by up to 10%.
+
+FUNCTIONAL_TABLE
+
+Bitline split bench
+-------------------
+
+``decks/bench/read_split.sp`` is the bench of the specification row ``bl_split``. It writes 1 into word 0
+and reads it back, which is the slowest read of the functional run at every corner, and prints
+``bl_split_mv``, BL less BLB when SAE first crosses half the supply, and ``dout_v``, DOUT at the end of
+the read. ``signoff/slice.toml`` names the bench and, until the trap corners are built, the trap-free
+flat netlist ``build/tt_025C_1v80/kitrap_sram16x1.sp`` for every corner, which is the same netlist at
+every process, supply and temperature. The spec's corners then run without their traps.
+
+SPLIT_TABLE
+
+Verilog model
+-------------
+
+``verilog/kitrap_sram16x1.v`` starts with every word and DOUT at X. A rising edge with WE high writes DIN
+into the addressed word, and one with WE low reads the word onto DOUT, which holds through writes. An
+unknown WE is taken as both a write of X and a read of X, and an unknown address on a write makes every
+word X. ``tests/test_slice_verilog.py`` runs the model in Icarus Verilog. Its specify block comes with the
+slice's Liberty.
