@@ -124,7 +124,41 @@ reach of VPWR + 0.5 V.
 Timing of a read and a write
 ----------------------------
 
-TIMING_TABLE
+The figures below are those of the slowest read of the functional run, a read of 1 from word 0 (cycle 48),
+and of its slowest write, 0 into word 5 (cycle 92), at the three corners without traps. Our solver's
+come from ``kitrap characterise corners/ci.toml`` at commit ec49fc8, and ngspice's from the report of
+``kitrap compare corners/ci.toml --slice doc/reports/slice.md`` at the same commit (``doc/reports/slice.md``,
+ngspice at a 5 ps step limit). Times run from CLK crossing half the supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Event
+     - tt_025C_1v80
+     - ss_125C_1v60
+     - ff_n40C_1v95
+   * - word line at half the supply, ours (ngspice)
+     - 755.9 ps (756.1)
+     - 1161.9 ps (1161.9)
+     - 546.0 ps (546.6)
+   * - SAE at half the supply, ours
+     - 1027.7 ps
+     - 1613.9 ps
+     - 732.4 ps
+   * - DOUT at half the supply, ours (ngspice)
+     - 1248.7 ps (1249.2)
+     - 1964.1 ps (1964.0)
+     - 890.5 ps (891.5)
+   * - written word's q at half the supply, ours
+     - 893.8 ps
+     - 1394.6 ps
+     - 642.0 ps
+
+A read thus ends well inside the 3 ns high phase of the functional run at every corner. About 60% of
+the access is spent before the word line rises, in the register, the WLEN delay and the decoder, and
+the rest in the bitline's fall to the detector's trip, the detector, the sense amplifier and the output
+latch. A write flips its cell 96 to 233 ps after the word line rises.
 
 Functional run
 --------------
@@ -149,7 +183,39 @@ expected and read values and the split.
 The deck limits the step to 20 ps. At 0.2 ns ngspice's own step control put the word line's rise at 117
 to 218 ps where 20 ps gives 40 ps, and its CLK to DOUT moved by up to 10%.
 
-FUNCTIONAL_TABLE
+``kitrap characterise corners/ci.toml`` runs our solver at the three corners of the slice's
+configuration, and ``kitrap check corners/ci.toml`` runs the same deck in ngspice at ss_125C_1v60 only,
+because ngspice takes about three times our solver's time on it. At commit ec49fc8 every corner passed
+in our solver:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 25 25
+
+   * - Corner
+     - Least split at SAE
+     - Slowest CLK to DOUT
+     - Our run
+   * - tt_025C_1v80
+     - 1822 mV (cycle 31, read of word 15)
+     - 1248.7 ps (cycle 48)
+     - 52 s
+   * - ss_125C_1v60
+     - 1555 mV (cycle 31, read of word 15)
+     - 1964.1 ps (cycle 48)
+     - 48 s
+   * - ff_n40C_1v95
+     - 2008 mV (cycle 107, read of word 11)
+     - 890.5 ps (cycle 48)
+     - 55 s
+
+The split is nearly the whole swing. SAE crosses half the supply about 270 ps after the word line rises
+at tt, and by then the low bitline has passed the detector's trip and gone on most of the way to 0 V. In
+``doc/reports/slice.md`` both engines pass every cycle at every corner, and our CLK to DOUT, split,
+CLK to word line and word-line rise lie within 0.45% of ngspice's at a 5 ps step limit. At the deck's
+20 ps limit ngspice's own figures are up to 1.1% (CLK to DOUT) and 18% (word-line rise, ff) longer than
+its figures at 5 ps, while ours at the slowest read move by no more than 0.1 ps. Our run took 0.29 to 0.32 of ngspice's
+time at 20 ps and 0.12 to 0.13 at 5 ps.
 
 Bitline split bench
 -------------------
@@ -161,7 +227,34 @@ the read. ``signoff/slice.toml`` names the bench and, until the trap corners are
 flat netlist ``build/tt_025C_1v80/kitrap_sram16x1.sp`` for every corner, which is the same netlist at
 every process, supply and temperature. The spec's corners then run without their traps.
 
-SPLIT_TABLE
+``signoff sim signoff/slice.toml read --corner CORNER`` at commit aaf462f printed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 15 15
+
+   * - Corner
+     - bl_split_mv
+     - BL at SAE
+     - BLB at SAE
+     - dout_v
+   * - tt_025C_1v80
+     - 1889.8
+     - 1.976 V
+     - 0.086 V
+     - 1.80 V
+   * - ss_125C_1v60_pgpd
+     - 1616.9
+     - 1.755 V
+     - 0.138 V
+     - 1.60 V
+   * - ff_n40C_1v95_sadec
+     - 2085.9
+     - 2.142 V
+     - 0.056 V
+     - 1.95 V
+
+Each is far above the specification's 100 mV.
 
 Verilog model
 -------------

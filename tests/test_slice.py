@@ -321,3 +321,25 @@ def test_the_report_takes_differences_against_ngspice_at_the_finer_step(cycles):
     times = [line for line in text.splitlines() if line.startswith("| tt_025C_1v80 | 50.0 ")]
     assert times == ["| tt_025C_1v80 | 50.0 | 90.0 | 380.0 | 1100.0 | 0.13 | 0.08 |"]
     assert "at commit abc1234" in text
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_least_split_and_slowest_read_in_both_orders(cycles, order):
+    found = passing(cycles)
+    reads = [c for c in cycles if not c.write and c.value == 1 and f"access_{c.index}" in found][:2]
+    for read, rank in zip(reads, order):
+        found[f"bl_{read.index}"] = 1.0 + 0.1 * rank
+        found[f"blb_{read.index}"] = 0.8
+        found[f"access_{read.index}"] = 1.3e-9 - 0.05e-9 * rank
+    result = memory.judge(START, cycles, found, VDD, "run")
+    lower = reads[order.index(0)]
+    assert result.least_split.cycle == lower and result.least_split.split == pytest.approx(0.2)
+    assert result.slowest.cycle == lower and result.slowest.access == pytest.approx(1.3e-9)
+
+
+def test_the_ngspice_check_without_its_corner_fails(tmp_path):
+    from kitrap.checks.suite import _functional_stage
+    corners = tmp_path / "corners.toml"
+    corners.write_text(Path("corners/ci.toml").read_text().replace('"ss_125C_1v60", ', ""))
+    passed, text = _functional_stage(corners, tmp_path / "build")
+    assert not passed and "has no slice corner ss_125C_1v60" in text

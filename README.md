@@ -5,7 +5,8 @@ process at corners that the kit does not ship. A corner combines process, supply
 single oxide traps placed on chosen transistors, each of which raises the threshold of its device. The
 goal is Liberty that OpenSTA and Yosys read, with the read access time, the cycle time and the setup and
 hold of address, data and write enable. Today the leaf cells, flip-flops among them, are characterised at
-three corners, and the slice is not drawn yet (`signoff/pending` lists every part that is still missing).
+three corners, and the slice is drawn and passes its functional run at three corners without traps, but
+is not characterised yet (`signoff/pending` lists every part that is still missing).
 
 The numbers come from our own transient solver, which runs the same SPICE decks as ngspice over device
 tables that ngspice sweeps once for each device, process and temperature. ngspice runs every deck as the
@@ -75,6 +76,19 @@ flattened cell names a device by its path, as in `x_row5.x_cell.XPG`, and a trap
 An own subcircuit is never instanced with `m=`, which ngspice can drop, so a wider device is written as
 repeated instances, and an `m=` stops the run with its file and line.
 
+The slice kitrap_sram16x1 (`cells/kitrap_sram16x1.sp`, described in `doc/slice.rst`) has a
+configuration of its own in the corner file. Before anything is simulated, its netlist must instance every
+block and drive every net. `kitrap characterise` then writes its flat netlist at each corner and runs its
+functional run there: 112 cycles that write and read every word with a pattern and its inverse, alternate
+row 5 with its four neighbours and read every word again, with every read held to the right DOUT and at
+least 100 mV between the bitlines at SAE. The first cycle that breaks a rule stops the run with the cycle,
+the word, the expected and read values and the split. No Liberty of the slice is written yet.
+`kitrap compare --slice doc/reports/slice.md` runs the same deck in both engines at each corner, at its
+20 ps step limit and at 5 ps, and writes the report. The slice's bitline split bench runs in signoff's
+simulator as
+
+    signoff sim signoff/slice.toml read --corner tt_025C_1v80
+
 A flip-flop (kitrap_dff_1, and the kit's dfxtp_1 as its reference) names its clock, its data input and the
 four nodes of its two latches in `cells/cells.toml`. Every deck of a flip-flop sets those nodes with `.ic`
 to the state it needs, in both engines, because a latch that holds has no operating point of its own.
@@ -100,6 +114,7 @@ The own checks run on what `kitrap characterise` wrote, and each stage prints PA
 | constraints | setup and hold of both D edges at data/clock slews 0.5/0.5 and 1.5/0.01 ns, and both pulse widths at a 0.5 ns clock, of every flip-flop at every corner, against ngspice's own search on the same probe deck | 5 ps, and 5% or 2 ps |
 | timed paths | a kitrap_dff_1, kitrap_inv_1, kitrap_nand2_1, kitrap_inv_1 and a capturing kitrap_dff_1, with no wires: OpenSTA's data arrival and setup slack from the written Liberty against ngspice on the flat netlists of the same cells, for both data edges; OpenSTA also writes the path's SDF and reads it back | 10%, no warning |
 | mapping | Yosys maps a small adder, a registered adder and a 4-bit counter (with dfflibmap and abc) onto each written library | no error or warning |
+| functional run in ngspice | the slice's functional deck at ss_125C_1v60 run in ngspice (our solver runs every slice corner in `kitrap characterise`) | every cycle correct |
 
 Delays and slews between grid points are signoff's arcs check, not ours. `kitrap compare` (`make
 compare`) is the report of our solver's error, and gates nothing. It runs both engines on the same decks
@@ -167,11 +182,13 @@ equal at tt, ss and ff.
 | `kitrap/` | the Python package, in layers (below) |
 | `decks/` | SPICE deck templates |
 | `bench/` | deck templates of the solver benchmark: an inverter chain and a 16-row column |
-| `cells/` | our own leaf cells as SPICE subcircuits (inverter, nand2, nand3 and the input register's flip-flop), and the list of cells with their grid |
+| `cells/` | the slice and our own leaf cells as SPICE subcircuits (inverter, nand2, nand3 and the input register's flip-flop), and the list of cells with their grid |
+| `verilog/` | the slice's behavioural model |
+| `decks/bench/` | plain ngspice benches of signoff's specification rows |
 | `corners/` | corner files |
 | `signoff/` | signoff configurations, their locked limits files and the pending list |
 | `lib/` | committed Liberty samples, held to a fresh build by signoff |
-| `doc/` | the design review table and short reports |
+| `doc/` | the slice's design, the design review table and short reports |
 | `tests/` | unit and integration tests, with inputs that we write in `tests/cases` and deliberate test bugs in `tests/faults` |
 | `Makefile` | set-up, the main job, tests, checks and sign-off |
 | `.ci/run` | the CI script |
