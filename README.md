@@ -208,25 +208,32 @@ those below it (`tests/test_layers.py` holds it to that).
 
 ## Stage times
 
-These are the stage times that `.ci/run` printed on clean clones of commit b6cd350 with an empty HOME,
-on an 8-core machine that ran nothing else: once on every core (eight workers by default) and once held
-to two of them (`taskset -c 0,1`, whose affinity gives two workers). Each run sweeps every device table
-afresh, in the unit tests and in the characterisation, and its unit tests include the first compilation
-of the kernels. The leaf cells must stay within 25 minutes on two cores.
+These are the stage times that `.ci/run` printed on clean clones with an empty HOME, on an 8-core machine
+that ran nothing else: of commit b6cd350 (the leaf cells alone) once on every core (eight workers by
+default) and once held to two of them (`taskset -c 0,1`, whose affinity gives two workers), and of commit
+be5de2a (the leaf cells and the slice's functional run) held to two cores. Each run sweeps every device
+table afresh, in the unit tests and in the characterisation, and its unit tests include the first
+compilation of the kernels. The leaf cells must stay within 25 minutes on two cores, and the whole run
+within 60.
 
-| Stage | 8 cores | 2 cores |
-|---|---|---|
-| install | 16 s | 16 s |
-| unit tests (`make test`, 938 passed and 4 expected failures) | 164 s | 280 s |
-| characterise (`make lib`, 3 corners, 9 cells, max_capacitance searched) | 227 s | 699 s |
-| own checks (`make check`) | 118 s | 211 s |
-| signoff | 41 s | 57 s |
-| sum of the stages | 566 s | 1,263 s |
+| Stage | b6cd350, 8 cores | b6cd350, 2 cores | be5de2a, 2 cores |
+|---|---|---|---|
+| install | 16 s | 16 s | 19 s |
+| unit tests (`make test`) | 164 s (938 passed, 4 expected failures) | 280 s | 424 s (991 passed, 4 expected failures) |
+| characterise (`make lib`) | 227 s | 699 s | 1,336 s |
+| own checks (`make check`) | 118 s | 211 s | 521 s |
+| signoff | 41 s | 57 s | 74 s |
+| sum of the stages | 566 s | 1,263 s | 2,374 s |
 
-The constraint gate takes 46 s of the own checks on eight cores and 107 s on two, and table playback 23 s
-and 54 s. signoff's faults check took 31 s and 32 s, because the fault's build reads the main build's
-tables through `KITRAP_TABLES`. The same faults check without it, at the code of commit a3ae8d6 on eight
-cores, took 103 s, since its build swept the tables again in signoff's copy.
+At be5de2a the characterisation holds the slice's device tables at its three corners (every leaf
+instance that it holds at ss, 125 C among them) and its functional run at those corners in our solver,
+48 to 53 s a corner in this run. The own checks hold the functional run in ngspice at
+ss_125C_1v60 (233 s), the constraint gate (157 s) and table playback (60 s). Against b6cd350 the slice
+added about 870 s (637 s of characterisation and the 233 s ngspice run), and the unit tests took 144 s
+longer, which leaves the leaf cells at about 1,500 s, on the 25 minutes. signoff's faults check took
+43 s, because the fault's build reads the main build's tables through `KITRAP_TABLES`. The same faults
+check without it, at the code of commit a3ae8d6 on eight cores, took 103 s, since its build swept the
+tables again in signoff's copy.
 
 ## Benchmark
 
