@@ -60,7 +60,7 @@ def compare_slice(args, argv, started) -> int:
     from concurrent.futures import ProcessPoolExecutor
     from multiprocessing import get_context
 
-    from .flow import corner_tables, run_functional, slice_plan, write_netlist
+    from .flow import run_functional, slice_netlists, slice_plan
     from .ngspice import default_workers
     from .report import functional_text
     from .slice import FINE_STEP, MAX_STEP
@@ -68,9 +68,7 @@ def compare_slice(args, argv, started) -> int:
     jobs = slice_plan(args.corners)
     if not jobs:
         raise KitrapError(f"{args.corners} has no configuration of the slice")
-    netlists = {job.corner.name: write_netlist(job.cells[0], job.corner, args.build) for job in jobs}
-    for job in jobs:
-        corner_tables([netlists[job.corner.name]], job.corner, args.build)
+    netlists = dict(zip((job.corner.name for job in jobs), slice_netlists(jobs, args.build, sweep=True)))
     runs = [(job, engine, step) for job in jobs for engine in ("kitrap", "ngspice") for step in (MAX_STEP, FINE_STEP)]
     with ProcessPoolExecutor(max_workers=min(default_workers(), len(runs)), mp_context=get_context("spawn")) as pool:
         futures = [pool.submit(run_functional, job, engine, args.build, netlists[job.corner.name], None,

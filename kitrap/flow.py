@@ -57,11 +57,21 @@ def slice_plan(corner_file: Path, cell_file: Path = CELLS) -> list[Job]:
                               f"cells; the slice takes a configuration of its own")
         spec = slice_spec(cell_file)
         check_netlist(spec)
+        devices = {spec.name: device_names(spec)}
         for name in configuration.corners:
-            corner = corners[name]
-            corner_files.resolve_traps(corner, {spec.name: device_names(spec)})
-            jobs.append(Job(configuration.name, corner, [spec]))
+            corner_files.resolve_traps(corners[name], devices)
+            jobs.append(Job(configuration.name, corners[name], [spec]))
     return jobs
+
+
+def slice_netlists(jobs: list[Job], build: Path, sweep: bool) -> list[Path]:
+    """The flat netlist of each slice corner, and with sweep its device tables, made before any run starts so
+    that parallel runs only read them."""
+    netlists = [write_netlist(job.cells[0], job.corner, build) for job in jobs]
+    if sweep:
+        for job, netlist in zip(jobs, netlists):
+            corner_tables([netlist], job.corner, build)
+    return netlists
 
 
 def run_functional(job: Job, engine: str, build: Path, netlist: Path, tables=None, folder: Path | None = None,
@@ -82,13 +92,10 @@ def run_slices(jobs: list[Job], engine: str, build: Path, log, pool: bool = Fals
     from .ngspice import default_workers
 
     workers = min(default_workers(), len(jobs))
-    netlists = [write_netlist(job.cells[0], job.corner, build) for job in jobs]
+    netlists = slice_netlists(jobs, build, sweep=engine == "kitrap")
     if not pool or workers <= 1:
         results = [run_functional(job, engine, build, netlist) for job, netlist in zip(jobs, netlists)]
     else:
-        if engine == "kitrap":
-            for job, netlist in zip(jobs, netlists):
-                corner_tables([netlist], job.corner, build)
         with ProcessPoolExecutor(max_workers=workers, mp_context=get_context("spawn")) as executor:
             futures = [executor.submit(run_functional, job, engine, build, netlist)
                        for job, netlist in zip(jobs, netlists)]
@@ -231,10 +238,12 @@ def netlist_path(corner: str, cell: str, build: Path) -> Path:
     return build / corner / f"{cell}.sp"
 
 
-def check_characterised(corner_file: Path, jobs: list[Job], build: Path):
-    """Every library and flat netlist that `kitrap characterise` writes for these jobs must be there."""
+def check_characterised(corner_file: Path, jobs: list[Job], build: Path, slices: list[Job] = ()):
+    """Every library and flat netlist that `kitrap characterise` writes for these jobs, and the flat netlist
+    of each slice corner, must be there."""
     expected = [library_path(job.configuration, job.corner.name, build) for job in jobs]
-    expected += [netlist_path(job.corner.name, spec.name, build) for job in jobs for spec in job.cells]
+    expected += [netlist_path(job.corner.name, spec.name, build) for job in list(jobs) + list(slices)
+                 for spec in job.cells]
     for path in expected:
         if not path.is_file():
             raise KitrapError(f"{build} holds no characterisation of {corner_file} (no {path}): "

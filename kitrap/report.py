@@ -333,11 +333,10 @@ def functional_rows(runs) -> list[tuple]:
     same cycles. Per figure: the four values at our slowest read, and the largest difference of ours at the
     deck's limit from ngspice at the finer one over every read that has the figure, with its cycle."""
     ours, reference = runs[0], runs[3]
-    at = ours.slowest.cycle.index
+    at = ours.reads.index(ours.slowest)
     rows = []
     for attribute, name, scale, unit in FUNCTIONAL_FIGURES:
-        values = [_figure(run.reads[[read.cycle.index for read in ours.reads].index(at)], attribute, scale)
-                  for run in runs]
+        values = [_figure(run.reads[at], attribute, scale) for run in runs]
         pairs = [(a, b) for a, b in zip(ours.reads, reference.reads, strict=True)
                  if getattr(a, attribute) is not None and getattr(b, attribute) is not None]
         largest = max(pairs, key=lambda pair: abs(getattr(pair[0], attribute) - getattr(pair[1], attribute)))

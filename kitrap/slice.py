@@ -123,25 +123,17 @@ def check_netlist(spec: CellSpec):
     and a subcircuit found nowhere stop in cell_deck and flatten."""
     from .spice import flatten
 
+    # cell_deck keeps only the subcircuits that the slice reaches
     deck = cell_deck(spec)
-    used = set()
-    waiting = [spec.name.lower()]
-    while waiting:
-        for element in deck.subckts[waiting.pop()].body.elements:
-            if element.kind == "x" and element.target in deck.subckts and element.target not in used:
-                used.add(element.target)
-                waiting.append(element.target)
     for block, what in BLOCKS.items():
-        if block not in used:
+        if block not in deck.subckts:
             raise NetlistError(f"slice {spec.name} in {spec.source}: block {block} ({what}) is not instanced")
 
     circuit = flatten(deck, top=spec.name.lower())
     driven = {port.lower() for port in spec.ports} | {"0"}
-    for mos in circuit.mos:
-        driven.update((mos.d, mos.s))
-    for element in circuit.resistors + circuit.vsources + circuit.isources:
-        nodes = (element.a, element.b) if hasattr(element, "a") else (element.plus, element.minus)
-        driven.update(nodes)
+    driven.update(node for mos in circuit.mos for node in (mos.d, mos.s))
+    driven.update(node for resistor in circuit.resistors for node in (resistor.a, resistor.b))
+    driven.update(node for source in circuit.vsources + circuit.isources for node in (source.plus, source.minus))
     for mos in circuit.mos:
         for node in (mos.g, mos.b):
             if node not in driven:

@@ -343,3 +343,23 @@ def test_the_ngspice_check_without_its_corner_fails(tmp_path):
     corners.write_text(Path("corners/ci.toml").read_text().replace('"ss_125C_1v60", ', ""))
     passed, text = _functional_stage(corners, tmp_path / "build")
     assert not passed and "has no slice corner ss_125C_1v60" in text
+
+
+def test_a_failing_ngspice_run_is_a_miss_not_a_crash(tmp_path, monkeypatch):
+    from kitrap import flow
+    from kitrap.checks.suite import _functional_stage
+
+    def failing(*args, **kwargs):
+        raise FunctionalError("functional run at ss_125C_1v60 (ngspice): cycle 16, read of word 0: expected 0, "
+                              "read 1, split at SAE -5 mV")
+    monkeypatch.setattr(flow, "run_functional", failing)
+    passed, text = _functional_stage(Path("corners/ci.toml"), tmp_path / "build")
+    assert not passed and text.startswith("miss: functional run at ss_125C_1v60 (ngspice): cycle 16")
+
+
+def test_checks_stop_without_the_slice_netlists(tmp_path):
+    from kitrap.errors import KitrapError
+    from kitrap.flow import check_characterised, slice_plan
+    jobs = slice_plan(Path("corners/ci.toml"))
+    with pytest.raises(KitrapError, match=r"no .*tt_025C_1v80/kitrap_sram16x1.sp\): run kitrap characterise"):
+        check_characterised(Path("corners/ci.toml"), [], tmp_path, jobs)

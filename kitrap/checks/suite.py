@@ -122,12 +122,13 @@ def _paths_stage(corner_file: Path, build: Path):
     return not failures and all(result.passed for result in results), text.rstrip()
 
 
-# ngspice takes about 6 minutes on one core for the 112 cycles at a 20 ps step limit, so CI runs one corner:
-# the slowest, whose reads come closest to the end of the clock's high phase
+# ngspice takes about three times our solver's time on the 112 cycles (233 s on one core of a two-core CI
+# run), so CI runs one corner: the slowest, whose reads come closest to the end of the clock's high phase
 FUNCTIONAL_SAMPLE = "ss_125C_1v60"
 
 
 def _functional_stage(corner_file: Path, build: Path):
+    from ..errors import FunctionalError
     from ..flow import run_functional, slice_plan
     from ..slice import SLICE, functional_summary
 
@@ -138,7 +139,10 @@ def _functional_stage(corner_file: Path, build: Path):
     for job in jobs:
         netlist = netlist_path(job.corner.name, SLICE, build)
         folder = build / "checks" / "functional" / job.corner.name
-        result = run_functional(job, "ngspice", build, netlist, folder=folder)
+        try:
+            result = run_functional(job, "ngspice", build, netlist, folder=folder)
+        except FunctionalError as error:
+            return False, f"miss: {error}"
         lines.append(f"{job.corner.name} {SLICE} (ngspice): {functional_summary(result)}")
     lines.append(f"ngspice ran the functional deck of {FUNCTIONAL_SAMPLE} only; our solver ran every slice corner "
                  f"in kitrap characterise")
@@ -147,14 +151,9 @@ def _functional_stage(corner_file: Path, build: Path):
 
 def run_all(corner_file: Path, trap_file: Path, build: Path) -> int:
     from ..flow import slice_plan
-    from ..slice import SLICE
 
     _, jobs = plan(corner_file)
-    check_characterised(corner_file, jobs, build)
-    for job in slice_plan(corner_file):
-        if not netlist_path(job.corner.name, SLICE, build).is_file():
-            raise KitrapError(f"{build} holds no flat netlist of {SLICE} at {job.corner.name}: run kitrap "
-                              f"characterise {corner_file} --build {build} first")
+    check_characterised(corner_file, jobs, build, slice_plan(corner_file))
     results = [
         _stage("pin capacitance and leakage", _pinleak_stage, corner_file, build),
         _stage("table playback", _playback_stage, corner_file, build),

@@ -34,14 +34,13 @@ def flat_lines(circuit: Circuit, subckt_name: str, ports) -> list[str]:
 
     # Inner nodes are written with underscores too, as an extracted netlist names them, because signoff
     # renames a bench's probe of an inner node (v(xdut.x_row5.q)) to that form.
-    nodes: dict[str, str] = {}
+    nodes, spelled = {}, {}
     for node in circuit.nodes:
         written = node.replace(".", "_")
-        if written in nodes.values():
-            other = next(name for name, spelling in nodes.items() if spelling == written)
-            raise NetlistError(f"flat netlist {subckt_name}: nodes {node} and {other} would both be written as "
-                               f"{written}")
-        nodes[node] = written
+        if written in spelled:
+            raise NetlistError(f"flat netlist {subckt_name}: nodes {node} and {spelled[written]} would both be "
+                               f"written as {written}")
+        nodes[node], spelled[written] = written, node
 
     def node(name):
         return nodes.get(name, name)
