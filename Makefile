@@ -25,6 +25,7 @@ compare: tools $(INSTALLED)
 signoff: tools
 	mkdir -p $(BUILD)/tables
 	KITRAP_TABLES="$(abspath $(BUILD))/tables" PATH="$(CURDIR)/$(BIN):$$PATH" signoff run signoff/cells.toml
+	KITRAP_TABLES="$(abspath $(BUILD))/tables" PATH="$(CURDIR)/$(BIN):$$PATH" signoff run signoff/slice.toml
 
 # ngspice, yosys and iverilog come from Debian where they are missing; OpenSTA and signoff cannot
 tools:

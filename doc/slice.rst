@@ -223,9 +223,9 @@ Bitline split bench
 ``decks/bench/read_split.sp`` is the bench of the specification row ``bl_split``. It writes 1 into word 0
 and reads it back, which is the slowest read of the functional run at every corner, and prints
 ``bl_split_mv``, BL less BLB when SAE first crosses half the supply, and ``dout_v``, DOUT at the end of
-the read. ``signoff/slice.toml`` names the bench and, until the trap corners are built, the trap-free
-flat netlist ``build/tt_025C_1v80/kitrap_sram16x1.sp`` for every corner, which is the same netlist at
-every process, supply and temperature. The spec's corners then run without their traps.
+the read. ``signoff/slice.toml`` names the bench and, until the trap corners are built, the trap-free flat netlist
+``build/tt_025C_1v80/kitrap_sram16x1.sp`` for every corner, which the bench runs at every process, supply
+and temperature. The spec's corners then run without their traps.
 
 ``signoff sim signoff/slice.toml read --corner CORNER`` at commit aaf462f printed:
 
@@ -256,11 +256,101 @@ every process, supply and temperature. The spec's corners then run without their
 
 Each is far above the specification's 100 mV.
 
+Read access as Liberty
+----------------------
+
+``kitrap characterise corners/ci.toml`` writes ``build/lib/slice/CORNER.lib`` for each corner of the slice's
+configuration once its functional run has passed. The library holds one cell, kitrap_sram16x1, with a
+``memory`` group (ram, address width 4, word width 1), ADDR as a bus of type ``bus_3_0``, and the
+``rising_edge`` arc from CLK to DOUT. Setup, hold, minimum period and pulse widths are not written yet,
+and each stands in ``signoff/pending``.
+
+Every figure comes from one deck, ``decks/slice_cycle.sp``, which runs a single cycle from a known state.
+All words, the register latches, the SR latch and both bitlines start at set levels (``.ic``), CLK rises
+as a straight ramp whose 20 to 80% time is the table's transition, stays high for 4 ns past its ramp and
+falls with the same ramp, and the cycle ends 3 ns later, once the bitlines are precharged. A side state
+is a read of one value from one word, with every other word holding the opposite value and DOUT starting
+at the opposite rail. The address registers already hold the word. Every cycle is judged as in the
+functional run. A read must switch DOUT the right way with a split of at least 100 mV at SAE, DOUT must
+be within 10% of its rail when CLK falls and at the end of the cycle, every word must keep its value,
+and the bitlines must be back within 10% of VPWR. A point whose DOUT has not reached its rail when CLK
+falls runs again with the high phase doubled, three times at most, and then the corner stops with the
+point and no library is written for it.
+
+The side states are all 32 reads (16 words, both values), run as one batch at the table's middle point
+(CLK transition 0.5 ns, the middle DOUT load). For each edge of DOUT the slowest read is taken. The 32
+reads lie within about 0.5 ps of each other at each edge, so the word chosen changes from corner to
+corner (word 4 at tt, word 0 at ss, 125 C and word 12 at ff, -40 C). DOUT's max_capacitance is the load
+at which the slower edge's transition reaches the library's max_transition (1.5 ns) at the slowest CLK
+transition, found by the same regula falsi search as the leaf cells'. The table's CLK transitions are 0.01,
+0.5 and 1.5 ns, and its loads run geometrically from 0.5 fF to max_capacitance in three points. The 18
+points of both edges run as one batch.
+
+Pin capacitance is the charge that an input's source gives over one rising and one falling swing of
+0.1 ns, with CLK low. CLK's comes from the side-state reads. Leakage is read from the ground source with
+CLK low in three states (``!CLK&!WE&!DOUT``, ``!CLK&!WE&DOUT`` and ``!CLK&WE&DOUT``). The energy of a read
+and of a write is written as CLK's internal power, with ``when`` ``!WE`` and ``WE``. Its rise power is the
+energy from the supplies up to CLK's fall and its fall power the energy from there to the end of the
+precharge, less leakage and, on a read of 1, the load's charge. Both are tabulated over CLK's transition
+at the middle load. With every address bit switching, ngspice gives a read of word 0 about 0.16 pJ more at
+tt and at ff, -40 C, and takes the stack nodes of the row just deselected to -0.61 V at ff, past our device
+tables' reach, so the side states keep their address. That energy is listed in ``signoff/pending``
+(``slice/energy_address_change``).
+
+Our solver gave the following at the three corners. They are the figures of the samples in ``lib/slice``,
+written by ``kitrap characterise corners/ci.toml``, which signoff's rebuilt check holds to each fresh build. The delays are CLK to DOUT at the smallest load and at
+max_capacitance, at a CLK transition of 0.01 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising DOUT (ns)
+     - Falling DOUT (ns)
+     - max_capacitance (pF)
+     - CLK (fF)
+     - Read, write energy (pJ)
+   * - tt_025C_1v80
+     - 1.214 to 2.225
+     - 1.152 to 1.752
+     - 0.1825
+     - 2.14
+     - 0.655, 0.667
+   * - ss_125C_1v60
+     - 1.918 to 2.932
+     - 1.818 to 2.574
+     - 0.1469
+     - 2.13
+     - 0.533, 0.542
+   * - ff_n40C_1v95
+     - 0.860 to 1.879
+     - 0.818 to 1.290
+     - 0.2024
+     - 2.18
+     - 0.761, 0.777
+
+At ff, -40 C the access at a 1.5 ns CLK transition is 14 ps shorter than at 0.5 ns, so the delay does not
+grow steadily with the transition there. ``doc/reports/slice.md`` gives every side state and table point
+in both engines.
+
+signoff
+-------
+
+``signoff/slice.toml`` judges the libraries with ``verilog/kitrap_sram16x1.v`` and, until the trap
+corners are built, the trap-free flat netlist of tt at every corner. Its vectors are our own, because a memory must be written before it is
+read. They write and read word 4 at an unchanged address, so that DOUT rises and falls on reads in our
+side state, and then read words 11 and 4 to switch every address bit both ways. A vector is 3 ns, half
+the functional run's cycle. The trap corners are not built yet. Their libraries are written with no cell,
+since signoff reads every corner of the locked limits file, and the slice stands in ``signoff/pending``
+as left out of them. ``lib/slice`` holds the three libraries as samples, and signoff's rebuilt check holds them to a
+fresh build.
+
 Verilog model
 -------------
 
 ``verilog/kitrap_sram16x1.v`` starts with every word and DOUT at X. A rising edge with WE high writes DIN
 into the addressed word, and one with WE low reads the word onto DOUT, which holds through writes. An
 unknown WE is taken as both a write of X and a read of X, and an unknown address on a write makes every
-word X. ``tests/test_slice_verilog.py`` runs the model in Icarus Verilog. Its specify block comes with the
-slice's Liberty.
+word X. ``tests/test_slice_verilog.py`` runs the model in Icarus Verilog. Its specify block gives CLK to
+DOUT as the middle entries of the tt sample's ``cell_rise`` and ``cell_fall`` (0.5 ns, 9.553 fF), and a
+test reads both entries from ``lib/slice/tt_025C_1v80.lib``.

@@ -1,6 +1,5 @@
 """Delay, transition and energy tables of every arc, and the max_capacitance of each cell."""
 
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -8,6 +7,7 @@ from .cells import CellSpec, Grid
 from .decks import START, deck_fields, fill, latch_params, ramp_sources, run_deck, write_deck
 from .errors import MeasureError
 from .results import Arc, Table
+from .search import SEARCH_SHARE, SEARCH_STEPS, search_load  # noqa: F401 (the steps and share are read by tests)
 
 SETTLE = 10e-9               # window past the ramp before an output's delay and transition are known
 SETTLED_SHARE = 0.1          # the output must end within 10% of its rail
@@ -15,8 +15,6 @@ WINDOW_TRANSITIONS = 8       # a table's window, in output transitions past its 
 WINDOW_SLACK = 0.9           # a point's window may end this share of the way to its own
 RETRIES = 3                  # doublings of an unsettled point's window before the corner stops
 CROSSINGS = ("delay", "transition")
-SEARCH_STEPS = 12
-SEARCH_SHARE = 0.002         # the max_capacitance search stops within 0.2% of max_transition
 
 
 @dataclass(frozen=True)
@@ -245,47 +243,6 @@ def arc_tables(spec: CellSpec, grid: Grid, points: list[ArcPoint], results: list
 
 
 # max_capacitance
-def positive(value) -> bool:
-    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
-
-
-def excess(transition_at, load: float, target: float, where: str) -> float:
-    value = transition_at(load)
-    if not positive(value):
-        raise MeasureError(f"{where}: output transition {value!r} ns at {load:g} pF is not a positive number")
-    return value - target
-
-
-def search_load(transition_at, ends: tuple[float, float], target: float, where: str) -> float:
-    """The load between the two ends at which transition_at(load), in ns, comes within SEARCH_SHARE of
-    target: regula falsi with the Illinois step, at most SEARCH_STEPS runs past the ends."""
-    for value in (*ends, target):
-        if not positive(value):
-            raise MeasureError(f"{where}: max_capacitance search given {value!r}, not a positive number")
-    (low, high), tolerance = ends, SEARCH_SHARE * target
-    low_excess, high_excess = (excess(transition_at, load, target, where) for load in ends)
-    for load, gap in ((low, low_excess), (high, high_excess)):
-        if abs(gap) <= tolerance:
-            return load
-    if low_excess * high_excess > 0:
-        raise MeasureError(f"{where}: output transitions of {low_excess + target:.4g} ns at {low:g} pF and "
-                           f"{high_excess + target:.4g} ns at {high:g} pF do not bracket max_transition "
-                           f"{target:g} ns")
-
-    for _ in range(SEARCH_STEPS):
-        load = high - high_excess * (high - low) / (high_excess - low_excess)
-        gap = excess(transition_at, load, target, where)
-        if abs(gap) <= tolerance:
-            return load
-        if gap * high_excess < 0:
-            low, low_excess = high, high_excess
-        else:
-            low_excess /= 2
-        high, high_excess = load, gap
-    raise MeasureError(f"{where}: max_capacitance search came no closer than {high_excess + target:.4g} ns "
-                       f"to {target:g} ns in {SEARCH_STEPS} steps")
-
-
 def measure_max_capacitance(spec: CellSpec, corner, netlist: Path, grid: Grid, engine: str, tables,
                             folder: Path) -> float:
     """The load at which the slowest arc and side state reach max_transition at the grid's slowest slew."""

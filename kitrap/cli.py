@@ -56,18 +56,21 @@ def compare(args, argv) -> int:
 
 def compare_slice(args, argv, started) -> int:
     """Both engines on the slice's functional deck of each corner, at the deck's step limit and at a finer
-    one, each run on a process and a deck folder of its own, so that their times are taken side by side."""
+    one, each run on a process and a deck folder of its own, so that their times are taken side by side.
+    Then, one corner after the other, our characterisation of the slice and ngspice on the same cycles."""
     from concurrent.futures import ProcessPoolExecutor
     from multiprocessing import get_context
 
+    from .cells import load_cells
     from .flow import run_functional, slice_netlists, slice_plan
     from .ngspice import default_workers
-    from .report import functional_text
+    from .report import slice_text
     from .slice import FINE_STEP, MAX_STEP
 
     jobs = slice_plan(args.corners)
     if not jobs:
         raise KitrapError(f"{args.corners} has no configuration of the slice")
+    grid, _ = load_cells()
     netlists = dict(zip((job.corner.name for job in jobs), slice_netlists(jobs, args.build, sweep=True)))
     runs = [(job, engine, step) for job in jobs for engine in ("kitrap", "ngspice") for step in (MAX_STEP, FINE_STEP)]
     with ProcessPoolExecutor(max_workers=min(default_workers(), len(runs)), mp_context=get_context("spawn")) as pool:
@@ -76,10 +79,98 @@ def compare_slice(args, argv, started) -> int:
                    for job, engine, step in runs]
         done = [future.result() for future in futures]
     by_corner = [done[4 * index:4 * index + 4] for index in range(len(jobs))]
+    print(f"functional runs: {time.time() - started:.0f} s", flush=True)
+    comparisons = [compare_slice_corner(job, netlists[job.corner.name], grid, args.build) for job in jobs]
     args.slice.parent.mkdir(parents=True, exist_ok=True)
-    args.slice.write_text(functional_text(by_corner, command_line(argv), commit()))
+    args.slice.write_text(slice_text(by_corner, comparisons, command_line(argv), commit()))
     print(f"wrote {args.slice}")
     print(f"compare: {time.time() - started:.0f} s")
+    return 0
+
+
+def characterised_slice(job, netlist: Path, grid, build: Path, folder: Path):
+    """Our characterisation of the slice at a corner, its wall time and its device tables."""
+    from .flow import corner_tables
+    from .slice import characterise_slice
+
+    tables = corner_tables([netlist], job.corner, build)
+    begun = time.perf_counter()
+    result = characterise_slice(job.cells[0], job.corner, netlist, "kitrap", tables, folder, grid.max_transition,
+                                grid.load_limit)
+    return result, time.perf_counter() - begun, tables
+
+
+def rerun(runs, deck: Path, vdd: float, engine: str, tables, where: str):
+    """The cycles of a Runs again in one engine with their settled parameters, and the wall time."""
+    from .slice import run_cycles
+
+    found = []
+    begun = time.perf_counter()
+    run_cycles(deck, runs.accesses, runs.params, vdd, engine, tables, where, found)
+    return found[0], time.perf_counter() - begun
+
+
+def compare_slice_corner(job, netlist: Path, grid, build: Path):
+    from .ngspice import default_workers
+    from .report import GROUPS, SliceComparison, slice_pairs
+
+    corner = job.corner
+    where = f"{job.cells[0].name} at {corner.name}"
+    ours, seconds, _ = characterised_slice(job, netlist, grid, build, build / "compare" / "slice" / corner.name)
+    print(f"  {corner.name}: our characterisation {seconds:.0f} s", flush=True)
+    reference, times = {}, {}
+    for group in GROUPS:
+        reference[group], times[group] = rerun(ours.runs[group], ours.deck, corner.vdd, "ngspice", None,
+                                               f"{where} (ngspice)")
+        print(f"  {corner.name}: ngspice on the {len(ours.runs[group].accesses)} cycles of {group} "
+              f"{times[group]:.0f} s", flush=True)
+    comparison = SliceComparison(corner.name, ours.runs, reference, ours.max_capacitance, seconds, times,
+                                 default_workers())
+    # a cycle that ngspice ran otherwise stops here, not after the last corner
+    slice_pairs(comparison)
+    return comparison
+
+
+def bench_slice(args, argv, started) -> int:
+    """The slice's side states and access table at the bench corner, in our solver and then in ngspice, with
+    the parameters that our characterisation settled."""
+    import os
+
+    from .bench import CORNER
+    from .cells import load_cells
+    from .files import write_atomic
+    from .flow import slice_netlists, slice_plan
+    from .ngspice import default_workers
+    from .report import TimedCycles, bench_table, bench_text
+
+    if default_workers() != 1:
+        raise KitrapError("the slice's benchmark runs each engine on one worker: set KITRAP_WORKERS=1")
+    jobs = [job for job in slice_plan(args.slice) if job.corner.name == CORNER]
+    if not jobs:
+        raise KitrapError(f"{args.slice} has no slice corner {CORNER}")
+    job = jobs[0]
+    grid, _ = load_cells()
+    netlist = slice_netlists(jobs, args.build, sweep=True)[0]
+    folder = args.build / "bench" / "slice" / CORNER
+    ours, seconds, tables = characterised_slice(job, netlist, grid, args.build, folder)
+    print(f"  {CORNER}: our characterisation {seconds:.0f} s, not timed", flush=True)
+    where = f"{job.cells[0].name} at {CORNER}"
+    before = os.getloadavg()[0]
+    groups = []
+    for group, name in (("sides", "side states"), ("table", "access table")):
+        mine, my_seconds = rerun(ours.runs[group], ours.deck, job.corner.vdd, "kitrap", tables, where)
+        theirs, their_seconds = rerun(ours.runs[group], ours.deck, job.corner.vdd, "ngspice", None,
+                                      f"{where} (ngspice)")
+        print(f"  {name}: ours {my_seconds:.1f} s, ngspice {their_seconds:.1f} s", flush=True)
+        groups.append(TimedCycles(name, mine, theirs, my_seconds, their_seconds))
+    after = os.getloadavg()[0]
+    table = bench_table(groups, where)
+    path = args.build / "reports" / "slice_bench.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    write_atomic(path, bench_text(table, CORNER, command_line(argv), commit(), (before, after)))
+    print(table, end="")
+    print(f"wrote {path}")
+    print(f"bench: {time.time() - started:.0f} s")
     return 0
 
 
@@ -90,8 +181,10 @@ def check(args, argv) -> int:
 
 def bench(args, argv) -> int:
     from .bench import parse_cases, parse_stages, run_bench
-    cases, stages = parse_cases(args.cases), parse_stages(args.stages)
     started = time.time()
+    if args.slice:
+        return bench_slice(args, argv, started)
+    cases, stages = parse_cases(args.cases), parse_stages(args.stages)
     table, path = run_bench(args.build, cases, stages, generator=command_line(argv), commit=commit(), log=sys.stdout)
     print(table, end="")
     print(f"wrote {path}")
@@ -114,8 +207,9 @@ def main(argv=None) -> int:
                                                  "that gates nothing")
     report.add_argument("corners", type=Path, nargs="?", default=Path("corners/ci.toml"))
     report.add_argument("--output", type=Path, default=Path("doc/reports/cells.md"))
-    report.add_argument("--slice", type=Path, help="instead, run the slice's functional deck in both engines and "
-                                                    "write this report (doc/reports/slice.md)")
+    report.add_argument("--slice", type=Path, help="instead, run the slice's functional deck and its "
+                                                    "characterisation's cycles in both engines and write this "
+                                                    "report (doc/reports/slice.md)")
     report.set_defaults(run=compare)
 
     checks = commands.add_parser("check", help="the own checks on the written libraries")
@@ -127,6 +221,8 @@ def main(argv=None) -> int:
                                                "chains, a batch, the cells and a column")
     timing.add_argument("--cases", default="chains,batch,cells,column", help="cases, separated by commas")
     timing.add_argument("--stages", default="4,16,64,256", help="stage counts of the chains case")
+    timing.add_argument("--slice", type=Path, help="instead, time the slice's side states and access table at "
+                                                    "tt_025C_1v80 of this corner file (corners/ci.toml)")
     timing.set_defaults(run=bench)
 
     for command in (job, report, checks, timing):

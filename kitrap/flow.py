@@ -13,7 +13,8 @@ from .errors import CornerError, KitrapError
 from .pins import input_pins, leakage
 from .results import Cell, Library, Pin
 from .sequential import characterise_flop
-from .slice import MAX_STEP, SLICE, Functional, check_netlist, functional_run, functional_summary, slice_spec
+from .slice import (MAX_STEP, SLICE, Characterised, Functional, characterise_slice, check_netlist, functional_run,
+                    functional_summary, slice_spec)
 
 
 @dataclass
@@ -84,8 +85,22 @@ def run_functional(job: Job, engine: str, build: Path, netlist: Path, tables=Non
     return functional_run(job.cells[0], job.corner, netlist, engine, tables, folder, max_step=max_step)
 
 
-def run_slices(jobs: list[Job], engine: str, build: Path, log, pool: bool = False) -> list[Functional]:
-    """Every slice corner, on a pool of worker processes with pool; the tables are swept first."""
+def slice_corner(job: Job, engine: str, build: Path, netlist: Path, grid: Grid | None = None
+                 ) -> tuple[Functional, Characterised | None]:
+    """The functional run at a corner and, given the grid, the slice's characterisation once it has passed."""
+    functional = run_functional(job, engine, build, netlist)
+    if grid is None:
+        return functional, None
+    tables = corner_tables([netlist], job.corner, build) if engine == "kitrap" else None
+    folder = build / "decks" / job.corner.name
+    return functional, characterise_slice(job.cells[0], job.corner, netlist, engine, tables, folder,
+                                          grid.max_transition, grid.load_limit)
+
+
+def run_slice_jobs(jobs: list[Job], engine: str, build: Path, log, pool: bool = False, grid: Grid | None = None
+                   ) -> list[tuple[Functional, Characterised | None]]:
+    """Every slice corner, on a pool of worker processes with pool; the tables are swept first. A corner that
+    fails stops the run with its own error once the others have ended."""
     from concurrent.futures import ProcessPoolExecutor
     from multiprocessing import get_context
 
@@ -94,15 +109,25 @@ def run_slices(jobs: list[Job], engine: str, build: Path, log, pool: bool = Fals
     workers = min(default_workers(), len(jobs))
     netlists = slice_netlists(jobs, build, sweep=engine == "kitrap")
     if not pool or workers <= 1:
-        results = [run_functional(job, engine, build, netlist) for job, netlist in zip(jobs, netlists)]
+        results = [slice_corner(job, engine, build, netlist, grid) for job, netlist in zip(jobs, netlists)]
     else:
         with ProcessPoolExecutor(max_workers=workers, mp_context=get_context("spawn")) as executor:
-            futures = [executor.submit(run_functional, job, engine, build, netlist)
+            futures = [executor.submit(slice_corner, job, engine, build, netlist, grid)
                        for job, netlist in zip(jobs, netlists)]
             results = [future.result() for future in futures]
-    for result in results:
-        print(f"  {result.corner} {SLICE}: {functional_summary(result)}", file=log, flush=True)
+    for functional, characterised in results:
+        print(f"  {functional.corner} {SLICE}: {functional_summary(functional)}", file=log, flush=True)
+        if characterised:
+            print(f"  {functional.corner} {SLICE}: {slice_summary(characterised)}", file=log, flush=True)
     return results
+
+
+def slice_summary(result: Characterised) -> str:
+    arc = next(pin for pin in result.cell.pins if pin.name == "DOUT").arcs[0]
+    rise, fall = result.worst[1], result.worst[0]
+    return (f"slowest side states {rise.text} and {fall.text}, CLK to DOUT {arc.cell_rise.values[0][0]:.4f} to "
+            f"{arc.cell_rise.values[-1][-1]:.4f} ns rising and {arc.cell_fall.values[0][0]:.4f} to "
+            f"{arc.cell_fall.values[-1][-1]:.4f} ns falling, max_capacitance {result.max_capacitance:.4g} pF")
 
 
 def device_names(spec: CellSpec) -> dict[str, str]:
@@ -241,7 +266,7 @@ def netlist_path(corner: str, cell: str, build: Path) -> Path:
 def check_characterised(corner_file: Path, jobs: list[Job], build: Path, slices: list[Job] = ()):
     """Every library and flat netlist that `kitrap characterise` writes for these jobs, and the flat netlist
     of each slice corner, must be there."""
-    expected = [library_path(job.configuration, job.corner.name, build) for job in jobs]
+    expected = [library_path(job.configuration, job.corner.name, build) for job in list(jobs) + list(slices)]
     expected += [netlist_path(job.corner.name, spec.name, build) for job in list(jobs) + list(slices)
                  for spec in job.cells]
     for path in expected:
@@ -251,6 +276,36 @@ def check_characterised(corner_file: Path, jobs: list[Job], build: Path, slices:
 
 
 PENDING = Path("signoff/pending")
+
+
+CORNER_NAME = re.compile(r"^(?P<process>tt|ss|ff|sf|fs)_(?P<sign>n?)(?P<temp>\d+)C_(?P<volts>\d)v(?P<hundredths>\d\d)"
+                         r"(?:_\w+)?$")
+
+
+def left_out_corners(configurations: list[str], built: set[tuple[str, str]], pending: Path = PENDING
+                     ) -> list[tuple[str, str, str]]:
+    """(configuration, corner, reason) of each corner that the pending list leaves a configuration's every
+    cell out of and that this run does not build. Its library is written with no cell, with the conditions
+    that its kit-style name gives, so that the corner's library is there to be read."""
+    if not pending.is_file():
+        return []
+    found = {}
+    for line in pending.read_text().splitlines():
+        match = re.match(r"^([\w.-]+):liberty:([\w.-]+)/([\w.-]+)/present\s+(.*)$", line)
+        if match and match[1] in configurations and (match[1], match[3]) not in built:
+            found.setdefault((match[1], match[3]), f"{match[2]} is left out, as signoff/pending lists: {match[4].strip()}")
+    return [(configuration, corner, reason) for (configuration, corner), reason in found.items()]
+
+
+def empty_library(configuration: str, corner: str, reason: str, generator: str = "") -> Library:
+    match = CORNER_NAME.match(corner)
+    if not match:
+        raise CornerError(f"signoff/pending leaves out corner {corner}, whose name gives no process, temperature "
+                          f"and supply (as in tt_025C_1v80)")
+    temp = int(match["temp"]) * (-1 if match["sign"] else 1)
+    vdd = int(match["volts"]) + int(match["hundredths"]) / 100
+    return Library(f"kitrap_{configuration}_{corner}", match["process"], vdd, temp, [], generator=generator,
+                   left_out=reason)
 
 
 def left_out(pending: Path = PENDING) -> set[tuple[str, str, str]]:
@@ -305,8 +360,14 @@ def characterise(corner_file: Path, build: Path, engine: str = "kitrap", generat
         library.cells = kept
         libraries.append((job, library))
     if slices:
-        print(f"functional run of {SLICE} ({engine})", file=log, flush=True)
-        run_slices(slices, engine, build, log, pool)
+        print(f"functional run and characterisation of {SLICE} ({engine})", file=log, flush=True)
+        for job, (_, characterised) in zip(slices, run_slice_jobs(slices, engine, build, log, pool, grid)):
+            if (job.configuration, SLICE, job.corner.name) in omitted:
+                print(f"  {job.corner.name} {SLICE} left out of the library, as signoff/pending lists", file=log)
+                continue
+            library = library_of(job, grid, [characterised.cell])
+            library.generator = generator
+            libraries.append((job, library))
 
     written = []
     for job, library in libraries:
@@ -314,10 +375,20 @@ def characterise(corner_file: Path, build: Path, engine: str = "kitrap", generat
         path.parent.mkdir(parents=True, exist_ok=True)
         write_library(library, path)
         written.append(path)
+    built = {(job.configuration, job.corner.name) for job in list(jobs) + list(slices)}
+    for configuration, corner, reason in left_out_corners(sorted({job.configuration for job in slices}), built,
+                                                          pending):
+        path = library_path(configuration, corner, build)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        write_library(empty_library(configuration, corner, reason, generator), path)
+        print(f"  {corner} library of {configuration} written with no cell, as signoff/pending leaves it out",
+              file=log)
+        written.append(path)
     first = {}
     for job, library in libraries:
         for cell in library.cells:
-            first.setdefault(cell.name, cell)
+            if cell.name != SLICE:          # the slice's model is verilog/kitrap_sram16x1.v, written by hand
+                first.setdefault(cell.name, cell)
     for cell in first.values():
         path = build / "verilog" / f"{cell.name}.v"
         path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,11 +1,12 @@
 """Liberty writer for characterised libraries."""
 
 import math
+import re
 from pathlib import Path
 
 from kitrap.errors import TableError
 from kitrap.files import write_atomic
-from kitrap.results import Arc, Cell, Library, Pin, Table
+from kitrap.results import Arc, Cell, Library, Pin, PinPower, Table
 
 NUMBER = "%.6g"
 INDENT = "  "
@@ -139,6 +140,15 @@ def _tables(cell: Cell):
 def _templates(library: Library) -> dict:
     templates = {}
     for cell in library.cells:
+        for pin in cell.pins:
+            for power in pin.power:
+                for name, table in (("rise_power", power.rise), ("fall_power", power.fall)):
+                    rows, columns = _shape(table, f"cell {cell.name} pin {pin.name} {name} when {power.when}")
+                    if columns:
+                        raise TableError(f"cell {cell.name} pin {pin.name} {name}: a pin's own energy has one "
+                                         f"axis, its transition, and found index_2")
+                    if rows:
+                        templates.setdefault(_template_name("power", rows, 0), ("power", rows, 0))
         for pin, arc, name, table, where in _tables(cell):
             kind = _table_kind(name, arc)
             rows, columns = _shape(table, where)
@@ -154,6 +164,55 @@ def _templates(library: Library) -> dict:
 
 def _index_text(index, where):
     return quoted(", ".join(number(value, where) for value in index))
+
+
+# Buses
+
+BIT = re.compile(r"^(?P<bus>[A-Za-z_]\w*)\[(?P<bit>\d+)\]$")
+
+
+def bus_of(pin: Pin) -> tuple[str, int] | None:
+    """(bus, bit) of a pin named as one bit of a bus, ADDR[3]."""
+    match = BIT.match(pin.name)
+    return (match["bus"], int(match["bit"])) if match else None
+
+
+def _buses(cell: Cell) -> dict[str, list[Pin]]:
+    """Each bus of the cell with its bits, in the order of the cell's pins. A bus's bits must run without a gap
+    from 0 and share a direction."""
+    buses: dict[str, list[Pin]] = {}
+    for pin in cell.pins:
+        found = bus_of(pin)
+        if found:
+            buses.setdefault(found[0], []).append(pin)
+    for name, pins in buses.items():
+        where = f"cell {cell.name} bus {name}"
+        bits = sorted(bus_of(pin)[1] for pin in pins)
+        if bits != list(range(len(bits))):
+            raise TableError(f"{where}: bits {bits} do not run from 0 without a gap")
+        if len({pin.direction for pin in pins}) != 1:
+            raise TableError(f"{where}: its bits differ in direction")
+        if any(pin.name == name for pin in cell.pins):
+            raise TableError(f"{where}: a pin has the bus's own name")
+    return buses
+
+
+def _bus_type(width: int) -> str:
+    return f"bus_{width - 1}_0"
+
+
+def _write_types(out: "_Writer", library: Library):
+    widths = sorted({len(pins) for cell in library.cells for pins in _buses(cell).values()})
+    for width in widths:
+        out.line()
+        out.open("type", quoted(_bus_type(width)))
+        out.attribute("base_type", "array")
+        out.attribute("data_type", "bit")
+        out.attribute("bit_width", str(width))
+        out.attribute("bit_from", str(width - 1))
+        out.attribute("bit_to", "0")
+        out.attribute("downto", "true")
+        out.close()
 
 
 # Groups
@@ -270,6 +329,16 @@ def _write_internal_power(out: _Writer, arc: Arc, where: str):
     out.close()
 
 
+def _write_pin_power(out: _Writer, power: PinPower, where: str):
+    out.open("internal_power")
+    out.attribute("related_pg_pin", '"VPWR"')
+    if power.when:
+        out.attribute("when", quoted(power.when))
+    for name, table in (("rise_power", power.rise), ("fall_power", power.fall)):
+        _write_table(out, name, "power", table, f"{where} {name}")
+    out.close()
+
+
 def _write_pin(out: _Writer, cell: Cell, pin: Pin):
     where = f"cell {cell.name} pin {pin.name}"
     if pin.direction not in ("input", "output"):
@@ -297,6 +366,10 @@ def _write_pin(out: _Writer, cell: Cell, pin: Pin):
     for arc, arc_where in arcs:
         if not _present(arc, TIMING_TABLES + POWER_TABLES):
             raise TableError(f"{arc_where}: the arc holds no table")
+    if pin.power and pin.direction != "input":
+        raise TableError(f"{where}: a pin's own internal power belongs to an input pin")
+    for power in pin.power:
+        _write_pin_power(out, power, where)
     for arc, arc_where in arcs:
         _write_internal_power(out, arc, arc_where)
     for arc, arc_where in arcs:
@@ -336,25 +409,53 @@ def _write_cell(out: _Writer, cell: Cell):
         out.attribute("voltage_name", quoted(name))
         out.close()
 
+    if cell.memory:
+        out.open("memory")
+        for key in ("type", "address_width", "word_width"):
+            if key not in cell.memory:
+                raise TableError(f"{where}: memory group has no {key}")
+            out.attribute(key, cell.memory[key])
+        out.close()
+
     names = [pin.name for pin in cell.pins]
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise TableError(f"{where}: pin {repeated[0]} appears twice")
+    buses = _buses(cell)
     for pin in cell.pins:
+        found = bus_of(pin)
+        if found is None:
+            _write_pin(out, cell, pin)
+        elif buses[found[0]][0] is pin:
+            _write_bus(out, cell, found[0], buses[found[0]])
+    out.close()
+
+
+def _write_bus(out: _Writer, cell: Cell, name: str, pins: list[Pin]):
+    out.line()
+    out.open("bus", quoted(name))
+    out.attribute("bus_type", quoted(_bus_type(len(pins))))
+    out.attribute("direction", pins[0].direction)
+    for pin in sorted(pins, key=lambda pin: -bus_of(pin)[1]):
         _write_pin(out, cell, pin)
     out.close()
 
 
 def format_library(library: Library, corner: str | None = None) -> str:
-    if not library.cells:
+    if not library.cells and not library.left_out:
         raise TableError(f"library {library.name} holds no cell")
+    if library.cells and library.left_out:
+        raise TableError(f"library {library.name} holds cells, yet gives a reason for holding none")
     corner = corner or corner_name(library)
     templates = _templates(library)
 
     out = _Writer()
     out.line(f"/* Generated by {library.generator or 'kitrap'}. Do not edit, rebuild it instead. */")
+    if library.left_out:
+        out.line(f"/* It holds no cell: {library.left_out.replace('*/', '* /')} */")
     out.open("library", quoted(library.name))
     _write_header(out, library, corner)
+    _write_types(out, library)
     _write_templates(out, templates)
     for cell in library.cells:
         _write_cell(out, cell)

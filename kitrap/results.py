@@ -27,6 +27,14 @@ class Arc:
 
 
 @dataclass
+class PinPower:
+    """Internal energy of an input pin's own edges, in a state: a memory's read and write on its clock."""
+    when: str
+    rise: "Table"                        # pJ for one rising edge, over the pin's own transition
+    fall: "Table"                        # pJ for one falling edge
+
+
+@dataclass
 class Pin:
     name: str
     direction: str                       # input or output
@@ -37,6 +45,7 @@ class Pin:
     clock: bool = False
     max_capacitance: float | None = None
     arcs: list[Arc] = field(default_factory=list)
+    power: list[PinPower] = field(default_factory=list)
 
 
 @dataclass
@@ -52,6 +61,7 @@ class Cell:
     pins: list[Pin]
     leakage: list[Leakage] = field(default_factory=list)
     ff: dict | None = None               # {"iq": "IQ", "iqn": "IQN", "clocked_on": "CLK", "next_state": "D"}
+    memory: dict | None = None           # {"type": "ram", "address_width": 4, "word_width": 1}
 
     @property
     def cell_leakage_power(self) -> float:
@@ -67,3 +77,4 @@ class Library:
     cells: list[Cell]
     generator: str = ""                  # command line that wrote it
     default_max_transition: float | None = None   # ns
+    left_out: str = ""                   # why a library of a corner holds no cell

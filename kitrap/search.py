@@ -5,6 +5,7 @@ doubled about zero, and one that no doubling opens stops the search. The search 
 its bracket is narrower than the resolution, and gives the passing end.
 """
 
+import math
 from dataclasses import dataclass
 
 from .errors import MeasureError
@@ -12,6 +13,8 @@ from .errors import MeasureError
 BRACKET = (-2e-9, 2e-9)          # s
 DOUBLINGS = 4
 RESOLUTION = 1e-12               # s
+SEARCH_STEPS = 12
+SEARCH_SHARE = 0.002             # a load search stops within 0.2% of its target transition
 
 
 @dataclass
@@ -97,3 +100,45 @@ def _run(probe, members: list[int], values: list[float], names: list[str]) -> li
         if not isinstance(verdict, bool):
             raise MeasureError(f"{names[member]}: search probe gave {verdict!r}, not a verdict")
     return passed
+
+
+# the load at which an output reaches a transition, for max_capacitance
+def positive(value) -> bool:
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+
+
+def excess(transition_at, load: float, target: float, where: str) -> float:
+    value = transition_at(load)
+    if not positive(value):
+        raise MeasureError(f"{where}: output transition {value!r} ns at {load:g} pF is not a positive number")
+    return value - target
+
+
+def search_load(transition_at, ends: tuple[float, float], target: float, where: str) -> float:
+    """The load between the two ends at which transition_at(load), in ns, comes within SEARCH_SHARE of
+    target: regula falsi with the Illinois step, at most SEARCH_STEPS runs past the ends."""
+    for value in (*ends, target):
+        if not positive(value):
+            raise MeasureError(f"{where}: max_capacitance search given {value!r}, not a positive number")
+    (low, high), tolerance = ends, SEARCH_SHARE * target
+    low_excess, high_excess = (excess(transition_at, load, target, where) for load in ends)
+    for load, gap in ((low, low_excess), (high, high_excess)):
+        if abs(gap) <= tolerance:
+            return load
+    if low_excess * high_excess > 0:
+        raise MeasureError(f"{where}: output transitions of {low_excess + target:.4g} ns at {low:g} pF and "
+                           f"{high_excess + target:.4g} ns at {high:g} pF do not bracket max_transition "
+                           f"{target:g} ns")
+
+    for _ in range(SEARCH_STEPS):
+        load = high - high_excess * (high - low) / (high_excess - low_excess)
+        gap = excess(transition_at, load, target, where)
+        if abs(gap) <= tolerance:
+            return load
+        if gap * high_excess < 0:
+            low, low_excess = high, high_excess
+        else:
+            low_excess /= 2
+        high, high_excess = load, gap
+    raise MeasureError(f"{where}: max_capacitance search came no closer than {high_excess + target:.4g} ns "
+                       f"to {target:g} ns in {SEARCH_STEPS} steps")

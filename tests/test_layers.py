@@ -10,10 +10,10 @@ LAYERS = {
     "cells": {"errors", "kit", "logic", "spice"},
     "decks": {"cells", "errors", "kit", "ngspice", "solver", "spice"},
     "constraint": {"cells", "decks", "errors", "search"},
-    "arcs": {"cells", "decks", "errors", "results"},
+    "arcs": {"cells", "decks", "errors", "results", "search"},
     "pins": {"cells", "decks", "errors", "logic", "results", "tables"},
     "sequential": {"cells", "constraint", "errors", "results"},
-    "slice": {"cells", "decks", "errors", "kit", "spice"},
+    "slice": {"cells", "decks", "errors", "kit", "results", "search", "spice", "tables"},
     "solver": {"compiled", "errors", "kernels", "sparse", "spice", "tables"},
     "tables": {"errors", "kit", "ngspice"},
 }

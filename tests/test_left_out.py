@@ -29,7 +29,7 @@ def test_listed_cell_stays_out_of_its_corner_only(tmp_path, monkeypatch):
 
     written = {}
     monkeypatch.setattr(flow, "run_job", fake_job)
-    monkeypatch.setattr(flow, "run_slices", lambda jobs, engine, build, log, pool: [])
+    monkeypatch.setattr(flow, "run_slice_jobs", lambda jobs, engine, build, log, pool, grid: [])
     monkeypatch.setattr("kitrap.liberty.write_library",
                         lambda library, path: written.setdefault(Path(path).stem, [c.name for c in library.cells]))
     monkeypatch.setattr("kitrap.verilog.write_verilog", lambda cell, path: None)

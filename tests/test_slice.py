@@ -357,9 +357,53 @@ def test_a_failing_ngspice_run_is_a_miss_not_a_crash(tmp_path, monkeypatch):
     assert not passed and text.startswith("miss: functional run at ss_125C_1v60 (ngspice): cycle 16")
 
 
-def test_checks_stop_without_the_slice_netlists(tmp_path):
+def test_checks_stop_without_the_slice_libraries_and_netlists(tmp_path):
     from kitrap.errors import KitrapError
     from kitrap.flow import check_characterised, slice_plan
     jobs = slice_plan(Path("corners/ci.toml"))
+    with pytest.raises(KitrapError, match=r"no .*lib/slice/tt_025C_1v80.lib\): run kitrap characterise"):
+        check_characterised(Path("corners/ci.toml"), [], tmp_path, jobs)
+    for job in jobs:
+        library = tmp_path / "lib" / "slice" / f"{job.corner.name}.lib"
+        library.parent.mkdir(parents=True, exist_ok=True)
+        library.write_text("")
     with pytest.raises(KitrapError, match=r"no .*tt_025C_1v80/kitrap_sram16x1.sp\): run kitrap characterise"):
         check_characterised(Path("corners/ci.toml"), [], tmp_path, jobs)
+
+
+# corners left out of the slice's libraries
+def test_a_left_out_corner_gets_a_library_with_no_cell(tmp_path):
+    from kitrap.flow import empty_library, left_out_corners
+    from kitrap.liberty import format_library
+    pending = tmp_path / "pending"
+    pending.write_text("slice:liberty:kitrap_sram16x1/ff_n40C_1v95_sadec/present   traps not resolved\n"
+                       "slice:liberty:kitrap_sram16x1/tt_025C_1v80/present   built here\n"
+                       "cells:liberty:kitrap_inv_1/ss_100C_1v60/present   another configuration\n")
+    found = left_out_corners(["slice"], {("slice", "tt_025C_1v80")}, pending)
+    assert found == [("slice", "ff_n40C_1v95_sadec", "kitrap_sram16x1 is left out, as signoff/pending lists: "
+                      "traps not resolved")]
+    library = empty_library(*found[0])
+    assert (library.process, library.vdd, library.temp, library.cells) == ("ff", 1.95, -40, [])
+    text = format_library(library, "ff_n40C_1v95_sadec")
+    assert "It holds no cell: kitrap_sram16x1 is left out" in text and "cell (" not in text
+    assert 'operating_conditions ("ff_n40C_1v95_sadec")' in text and "voltage : 1.95;" in text
+
+
+def test_a_left_out_corner_whose_name_gives_no_conditions_stops():
+    from kitrap.errors import CornerError
+    from kitrap.flow import empty_library
+    with pytest.raises(CornerError, match="corner nokit_hot, whose name gives no process"):
+        empty_library("slice", "nokit_hot", "reason")
+
+
+def test_a_library_with_no_cell_needs_a_reason_and_cells_refuse_one():
+    from kitrap.errors import TableError
+    from kitrap.flow import empty_library
+    from kitrap.liberty import format_library
+    library = empty_library("slice", "ss_125C_1v60_pgpd", "")
+    with pytest.raises(TableError, match="holds no cell"):
+        format_library(library)
+    library.left_out = "reason"
+    library.cells = [object()]
+    with pytest.raises(TableError, match="gives a reason for holding none"):
+        format_library(library)

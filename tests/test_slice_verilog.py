@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -161,3 +162,44 @@ def test_unpowered_output_is_unknown(tmp_path):
         $display("%b", DOUT);
     """
     assert simulate(tmp_path, body, ("-DUSE_POWER_PINS",)) == ["1", "x", "x"]
+
+
+SAMPLE = Path(__file__).parent.parent / "lib" / "slice" / "tt_025C_1v80.lib"
+SPECIFY = re.compile(r"// cell_rise and cell_fall at index_1 (\S+), index_2 (\S+) of (\S+)\n\s*"
+                     r"\(posedge CLK => \(DOUT : DIN\)\) = \(([\d.]+), ([\d.]+)\);")
+
+
+def table_entry(text: str, table: str, index_1: float, index_2: float) -> float:
+    """One entry of a table of DOUT's CLK arc in the sample."""
+    block = re.search(table + r' \("delay_\w+"\) \{(.*?)\}', text, re.S)
+    assert block, f"no {table} in {SAMPLE}"
+    first = [float(value) for value in re.search(r'index_1 \("([^"]*)"\)', block[1])[1].split(",")]
+    second = [float(value) for value in re.search(r'index_2 \("([^"]*)"\)', block[1])[1].split(",")]
+    rows = [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]*)"', block[1].split("values")[1])]
+    return rows[first.index(index_1)][second.index(index_2)]
+
+
+def test_specify_delays_are_the_named_entries_of_the_sample():
+    found = SPECIFY.search(MODEL.read_text())
+    assert found, "no specify delay from CLK to DOUT with the entry it names"
+    index_1, index_2, library, rise, fall = found.groups()
+    assert library == "lib/slice/tt_025C_1v80.lib"
+    text = SAMPLE.read_text()
+    assert float(rise) == table_entry(text, "cell_rise", float(index_1), float(index_2))
+    assert float(fall) == table_entry(text, "cell_fall", float(index_1), float(index_2))
+
+
+def test_the_entry_lookup_fails_on_a_missing_table():
+    with pytest.raises(AssertionError, match="no cell_rise"):
+        table_entry("cell_fall (\"delay_3x3\") { }", "cell_rise", 0.5, 0.01)
+
+
+def test_specify_delays_hold_dout_back(tmp_path):
+    body = """
+        cycle(3, 1, 1);
+        ADDR = 3; WE = 0;
+        #1 CLK = 1;
+        #0.5 $write("%b ", DOUT);
+        #2 $write("%b\\n", DOUT);
+"""
+    assert simulate(tmp_path, body, ("-gspecify",)) == ["x", "1"]

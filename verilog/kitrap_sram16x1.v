@@ -55,6 +55,11 @@ module kitrap_sram16x1 (
     end
 
     assign DOUT = powered ? data : 1'bx;
+
+    specify
+        // cell_rise and cell_fall at index_1 0.5, index_2 0.009553 of lib/slice/tt_025C_1v80.lib
+        (posedge CLK => (DOUT : DIN)) = (1.35944, 1.28135);
+    endspecify
 endmodule
 `endcelldefine
 

@@ -5,8 +5,9 @@ process at corners that the kit does not ship. A corner combines process, supply
 single oxide traps placed on chosen transistors, each of which raises the threshold of its device. The
 goal is Liberty that OpenSTA and Yosys read, with the read access time, the cycle time and the setup and
 hold of address, data and write enable. Today the leaf cells, flip-flops among them, are characterised at
-three corners, and the slice is drawn and passes its functional run at three corners without traps, but
-is not characterised yet (`signoff/pending` lists every part that is still missing).
+three corners, and the slice passes its functional run and has its read access, pin capacitance, leakage
+and energy written as Liberty at three corners without traps. Its traps, cycle time, setup and hold are
+not built yet (`signoff/pending` lists every part that is still missing).
 
 The numbers come from our own transient solver, which runs the same SPICE decks as ngspice over device
 tables that ngspice sweeps once for each device, process and temperature. ngspice runs every deck as the
@@ -82,9 +83,14 @@ block and drive every net. `kitrap characterise` then writes its flat netlist at
 functional run there: 112 cycles that write and read every word with a pattern and its inverse, alternate
 row 5 with its four neighbours and read every word again, with every read held to the right DOUT and at
 least 100 mV between the bitlines at SAE. The first cycle that breaks a rule stops the run with the cycle,
-the word, the expected and read values and the split. No Liberty of the slice is written yet.
-`kitrap compare --slice doc/reports/slice.md` runs the same deck in both engines at each corner, at its
-20 ps step limit and at 5 ps, and writes the report. The slice's bitline split bench runs in signoff's
+the word, the expected and read values and the split. Once it passes, the slice is characterised into
+`build/lib/slice/CORNER.lib`: the CLK to DOUT `rising_edge` arc at the slowest of its 32 side states
+(every word read with each value), 3 by 3 over CLK transition and DOUT load, with DOUT's
+max_capacitance, the capacitance of CLK, ADDR, DIN and WE, leakage in three states and the energy of a
+read and of a write on CLK, in a cell with a `memory` group and ADDR as a bus (`doc/slice.rst`). A read
+that fails at a point of the table stops the corner with the point, and no library is written for it.
+`kitrap compare --slice doc/reports/slice.md` runs the functional deck, the side states and the table in
+both engines at each corner and writes the report. The slice's bitline split bench runs in signoff's
 simulator as
 
     signoff sim signoff/slice.toml read --corner tt_025C_1v80
@@ -128,9 +134,10 @@ The tests that start ngspice are marked `ngspice`, so `build/venv/bin/python -m 
 ngspice"` leaves them out while working. Every ngspice run takes the kit's own start-up file
 (`libs.tech/ngspice/spinit`, which sets `ngbehavior=hsa`) as `.spiceinit` in its run folder.
 
-The sign-off of the cells configuration is `make signoff`, which runs
+The sign-off is `make signoff`, which runs
 
     signoff run signoff/cells.toml
+    signoff run signoff/slice.toml
 
 and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 stands in `signoff/pending`, which also lists every part of the specification that is not built yet and
@@ -203,7 +210,7 @@ those below it (`tests/test_layers.py` holds it to that).
 | engine | `tables` (device tables, their sweep and cache, the sweep's gmin), `kernels`, `sparse`, `solver`, `ngspice` |
 | cells and decks | `cells` (the cell list, its grid and each cell's netlist), `decks` (templates filled for a cell and corner, run in either engine) |
 | constraints | `search` (the lockstep bisection), `constraint` (probe stimulus, relaxed separation, pass rule and search of setup, hold and pulse widths) |
-| procedures | `arcs` (delay, transition and energy tables, max_capacitance), `pins` (capacitance and leakage), `sequential` (the flip-flop's ff group, constraints and pulse widths), `slice` (the SRAM slice's netlist checks and functional run), none importing another |
+| procedures | `arcs` (delay, transition and energy tables, max_capacitance), `pins` (capacitance and leakage), `sequential` (the flip-flop's ff group, constraints and pulse widths), `slice` (the SRAM slice's netlist checks, functional run and read access), none importing another |
 | top | `flow` (corner jobs and the written views), `liberty`, `verilog`, `report`, `bench`, `checks/`, `cli` |
 
 ## Stage times
