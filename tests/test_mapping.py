@@ -156,3 +156,20 @@ def test_command_line(tmp_path):
     assert f"PASS {passing}" in run.stdout
     assert f"FAIL {failing}" in run.stdout
     assert f"FAIL {tmp_path / 'absent.lib'}" in run.stdout and "absent.lib not found" in run.stdout
+
+
+def test_a_garbled_slice_library_fails_the_mapping_stage(tmp_path, monkeypatch):
+    import shutil
+
+    from kitrap.checks import mapping, suite
+    monkeypatch.setattr(mapping, "check_mapping", lambda path, workdir: [])
+    slice_libraries = tmp_path / "lib" / "slice"
+    slice_libraries.mkdir(parents=True)
+    for corner in ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95"):
+        shutil.copy(Path("lib/slice") / f"{corner}.lib", slice_libraries / f"{corner}.lib")
+    passed, text = suite._mapping_stage(Path("corners/ci.toml"), tmp_path)
+    assert passed and text.count("OpenSTA read it with no warning") == 3
+    garbled = slice_libraries / "ss_125C_1v60.lib"
+    garbled.write_text(garbled.read_text().replace("bus_type", "bus_typo", 1))
+    passed, text = suite._mapping_stage(Path("corners/ci.toml"), tmp_path)
+    assert not passed and "ss_125C_1v60.lib: sta:" in text

@@ -63,13 +63,22 @@ def _trap_stage(trap_file: Path, build: Path):
 
 
 def _mapping_stage(corner_file: Path, build: Path):
-    from .mapping import check_mapping
+    from ..flow import slice_plan
+    from .mapping import check_mapping, read_in_sta
     _, jobs = plan(corner_file)
     problems, lines = [], []
     for job in jobs:
         path = library_path(job.configuration, job.corner.name, build)
         found = check_mapping(path, build / "checks" / "mapping" / job.corner.name)
         lines.append(f"{path}: {'no problem' if not found else '; '.join(found)}")
+        problems += found
+    # a library of the slice holds one memory, onto which no design maps, so OpenSTA only reads it
+    for job in slice_plan(corner_file):
+        path = library_path(job.configuration, job.corner.name, build)
+        workdir = (build / "checks" / "mapping" / job.configuration / job.corner.name).resolve()
+        workdir.mkdir(parents=True, exist_ok=True)
+        found = read_in_sta(path.resolve(), workdir, job.cells[0].name, None)
+        lines.append(f"{path}: {'OpenSTA read it with no warning' if not found else '; '.join(found)}")
         problems += found
     return not problems, "\n".join(lines)
 
