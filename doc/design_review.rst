@@ -130,7 +130,9 @@ part and its test exist.
      - medium
      - step_ns comes from the measured cycle time with margin, fault builds rerun only the paired trap
        runs, and every stage prints its time.
-     - The signoff stage times of the slice configuration. Pending as ``slice/configuration``.
+     - ``signoff/slice.toml`` sets ``step_ns = 3``, half the functional run's cycle, and .ci/run
+       prints the time of ``signoff run signoff/slice.toml`` as its own stage (README, stage times).
+       The faults' builds are not written for the slice yet (``fault/w_times_l``).
    * - 13
      - With 300 traps (91.6 mV) in the BL-side pass gate at ss, 125 C, 1.60 V, the read that
        discharges BL moved from 380.38 to 410.11 ps and the read that discharges BLB by 0.0001 ps, the
@@ -786,7 +788,9 @@ and the plan was changed for the other four.
      - The plan says what signoff does. The slice's configuration gives its own vectors, so signoff's
        logic run follows our write and read sequence, and our constraint gate judges the slice's
        constraints against a direct ngspice bisection.
-     - The slice's signoff configuration. Pending as ``review/slice_vectors``.
+     - ``signoff/slice.toml`` gives its own vectors, and signoff's logic run at tt_025C_1v80 follows
+       them (8 steps agree in the run of ``signoff run signoff/slice.toml`` recorded in the README).
+       The constraint gate of the slice is not written yet (``slice/setup/*`` and ``slice/hold/*``).
    * - 25
      - The probe stimulus, the relaxed separation, the pass rule and the lockstep search lived in the
        flip-flop module, and the slice's reduced bench is six such flops probed by the same rule, so

@@ -127,8 +127,8 @@ Timing of a read and a write
 The figures below are those of the slowest read of the functional run, a read of 1 from word 0 (cycle 48),
 and of its slowest write, 0 into word 5 (cycle 92), at the three corners without traps. Our solver's
 come from ``kitrap characterise corners/ci.toml`` at commit ec49fc8, and ngspice's from the report of
-``kitrap compare corners/ci.toml --slice doc/reports/slice.md`` at the same commit (``doc/reports/slice.md``,
-ngspice at a 5 ps step limit). Times run from CLK crossing half the supply.
+``kitrap compare corners/ci.toml --slice doc/reports/slice.md`` at the same commit (ngspice at a 5 ps step
+limit). That report has been written again since, with the read access in both engines. Times run from CLK crossing half the supply.
 
 .. list-table::
    :header-rows: 1
@@ -277,8 +277,8 @@ and the bitlines must be back within 10% of VPWR. A point whose DOUT has not rea
 falls runs again with the high phase doubled, three times at most, and then the corner stops with the
 point and no library is written for it.
 
-The side states are all 32 reads (16 words, both values), run as one batch at the table's middle point
-(CLK transition 0.5 ns, the middle DOUT load). For each edge of DOUT the slowest read is taken. The 32
+The side states are all 32 reads (16 words, both values), run as one batch at a CLK transition of 0.5 ns
+and a DOUT load of 22.4 fF, the geometric middle of the range in which max_capacitance is searched for. For each edge of DOUT the slowest read is taken. The 32
 reads lie within about 0.5 ps of each other at each edge, so the word chosen changes from corner to
 corner (word 4 at tt, word 0 at ss, 125 C and word 12 at ff, -40 C). DOUT's max_capacitance is the load
 at which the slower edge's transition reaches the library's max_transition (1.5 ns) at the slowest CLK

@@ -67,6 +67,8 @@ def compare_slice(args, argv, started) -> int:
     from .report import slice_text
     from .slice import FINE_STEP, MAX_STEP
 
+    # the tree as the runs start
+    made_at = commit()
     jobs = slice_plan(args.corners)
     if not jobs:
         raise KitrapError(f"{args.corners} has no configuration of the slice")
@@ -82,7 +84,7 @@ def compare_slice(args, argv, started) -> int:
     print(f"functional runs: {time.time() - started:.0f} s", flush=True)
     comparisons = [compare_slice_corner(job, netlists[job.corner.name], grid, args.build) for job in jobs]
     args.slice.parent.mkdir(parents=True, exist_ok=True)
-    args.slice.write_text(slice_text(by_corner, comparisons, command_line(argv), commit()))
+    args.slice.write_text(slice_text(by_corner, comparisons, command_line(argv), made_at))
     print(f"wrote {args.slice}")
     print(f"compare: {time.time() - started:.0f} s")
     return 0
@@ -145,6 +147,7 @@ def bench_slice(args, argv, started) -> int:
 
     if default_workers() != 1:
         raise KitrapError("the slice's benchmark runs each engine on one worker: set KITRAP_WORKERS=1")
+    made_at = commit()
     jobs = [job for job in slice_plan(args.slice) if job.corner.name == CORNER]
     if not jobs:
         raise KitrapError(f"{args.slice} has no slice corner {CORNER}")
@@ -167,7 +170,7 @@ def bench_slice(args, argv, started) -> int:
     table = bench_table(groups, where)
     path = args.build / "reports" / "slice_bench.md"
     path.parent.mkdir(parents=True, exist_ok=True)
-    write_atomic(path, bench_text(table, CORNER, command_line(argv), commit(), (before, after)))
+    write_atomic(path, bench_text(table, CORNER, command_line(argv), made_at, (before, after)))
     print(table, end="")
     print(f"wrote {path}")
     print(f"bench: {time.time() - started:.0f} s")

@@ -283,3 +283,28 @@ deck) found its operating point in 50 Newton iterations, polish included, and ra
 in one process whose peak resident size was 462 MB, 235 MB of it the two device tables. The stability
 check of the start, a dense solve of the modes at 1,000 unknowns, takes most of the 34 s of
 `tests/test_engine.py::test_chain_of_1000_stages_finds_its_operating_point`.
+
+`kitrap bench --slice corners/ci.toml` times both engines on the slice's read cycles at tt_025C_1v80.
+Our solver first characterises the slice there, which is not timed. Each engine then runs the 32 side
+states and the 18 points of the access table on the same cycle deck, with the parameters that our
+cycles settled in, one worker each and ngspice with one thread, and the command stops unless
+`KITRAP_WORKERS` is 1. A time is the wall time of one set of cycles with deck parsing, measures and the
+judging of each cycle, our device tables already loaded and ngspice loading its FET models once a set.
+A difference is ours less ngspice's, the largest over the set. The command writes
+`build/reports/slice_bench.md`, and the run was
+
+    KITRAP_WORKERS=1 kitrap bench --slice corners/ci.toml
+
+at the code of commit be9af71 (the tree was e3bbbbe with the README change of be9af71 not yet committed
+when the run started), with the tt tables already in the cache, on an 8-core machine whose 1-minute load
+average was 0.74 before the timed runs and 1.00 after them, about the load of the run's own process.
+
+| Cycles | Runs | Ours (s) | ngspice (s) | Ours / ngspice | Ours (runs/s) | ngspice (runs/s) | Worst CLK to DOUT difference | Worst DOUT slew difference |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | --- | --- |
+| side states | 32 | 19.7 | 281.3 | 0.070 | 1.62 | 0.114 | +1.52 ps (+0.11%) | +0.12 ps (+0.06%) |
+| access table | 18 | 14.8 | 148.4 | 0.100 | 1.22 | 0.121 | +1.58 ps (+0.13%) | -0.62 ps (-4.04%) |
+| all | 50 | 34.5 | 429.7 | 0.080 | 1.45 | 0.116 | +1.58 ps (+0.13%) | -0.62 ps (-4.04%) |
+
+Our solver took 0.080 times ngspice's wall time over the 50 cycles, 1.45 cycles a second against
+0.116. Its CLK to DOUT lies within 1.6 ps (0.13%) of ngspice's on every cycle. Its DOUT slew lies within
+0.62 ps, which at a slew of about 15 ps is 4.0% and inside the 2 ps floor of signoff's bound.
