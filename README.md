@@ -217,22 +217,27 @@ those below it (`tests/test_layers.py` holds it to that).
 
 These are the stage times that `.ci/run` printed on clean clones with an empty HOME, on an 8-core machine
 that ran nothing else: of commit b6cd350 (the leaf cells alone) once on every core (eight workers by
-default) and once held to two of them (`taskset -c 0,1`, whose affinity gives two workers), and of commit
-be5de2a (the leaf cells and the slice's functional run) held to two cores. Each run sweeps every device
+default) and once held to two of them (`taskset -c 0,1`, whose affinity gives two workers), of commit
+be5de2a (the leaf cells and the slice's functional run) held to two cores, and of commit 6272507 (the
+slice's read access as Liberty and its signoff run) held to two cores, which took 49.5 minutes in all. Each run sweeps every device
 table afresh, in the unit tests and in the characterisation, and its unit tests include the first
 compilation of the kernels. The leaf cells must stay within 25 minutes on two cores, and the whole run
 within 60.
 
-| Stage | b6cd350, 8 cores | b6cd350, 2 cores | be5de2a, 2 cores |
-|---|---|---|---|
-| install | 16 s | 16 s | 19 s |
-| unit tests (`make test`) | 164 s (938 passed, 4 expected failures) | 280 s | 424 s (991 passed, 4 expected failures) |
-| characterise (`make lib`) | 227 s | 699 s | 1,336 s |
-| own checks (`make check`) | 118 s | 211 s | 521 s |
-| signoff | 41 s | 57 s | 74 s |
-| sum of the stages | 566 s | 1,263 s | 2,374 s |
+| Stage | b6cd350, 8 cores | b6cd350, 2 cores | be5de2a, 2 cores | 6272507, 2 cores |
+|---|---|---|---|---|
+| install | 16 s | 16 s | 19 s | 26 s |
+| unit tests (`make test`) | 164 s (938 passed, 4 expected failures) | 280 s | 424 s (991 passed, 4 expected failures) | 398 s (1,125 passed, 4 expected failures) |
+| characterise (`make lib`) | 227 s | 699 s | 1,336 s | 1,516 s |
+| own checks (`make check`) | 118 s | 211 s | 521 s | 493 s |
+| signoff of the cells | 41 s | 57 s | 74 s | 73 s |
+| signoff of the slice | | | | 465 s |
+| sum of the stages | 566 s | 1,263 s | 2,374 s | 2,971 s |
 
-At be5de2a the characterisation holds the slice's device tables at its three corners (every leaf
+At 6272507 the characterisation adds, for each slice corner, the 32 side states, the max_capacitance
+search, the 18 table points, the writes, pin capacitance and leakage, and took 180 s longer in all than
+at be5de2a. signoff of the slice runs on one core, mostly its arcs check, which re-simulates
+the vectors in ngspice up to each edge it times. At be5de2a the characterisation holds the slice's device tables at its three corners (every leaf
 instance that it holds at ss, 125 C among them) and its functional run at those corners in our solver,
 48 to 53 s a corner in this run. The own checks hold the functional run in ngspice at
 ss_125C_1v60 (233 s), the constraint gate (157 s) and table playback (60 s). Against b6cd350 the slice
