@@ -287,13 +287,10 @@ def left_out_corners(configurations: list[str], built: set[tuple[str, str]], pen
     """(configuration, corner, reason) of each corner that the pending list leaves a configuration's every
     cell out of and that this run does not build. Its library is written with no cell, with the conditions
     that its kit-style name gives, so that the corner's library is there to be read."""
-    if not pending.is_file():
-        return []
     found = {}
-    for line in pending.read_text().splitlines():
-        match = re.match(r"^([\w.-]+):liberty:([\w.-]+)/([\w.-]+)/present\s+(.*)$", line)
-        if match and match[1] in configurations and (match[1], match[3]) not in built:
-            found.setdefault((match[1], match[3]), f"{match[2]} is left out, as signoff/pending lists: {match[4].strip()}")
+    for (configuration, cell, corner), reason in present_rows(pending).items():
+        if configuration in configurations and (configuration, corner) not in built:
+            found.setdefault((configuration, corner), f"{cell} is left out, as signoff/pending lists: {reason}")
     return [(configuration, corner, reason) for (configuration, corner), reason in found.items()]
 
 
@@ -308,20 +305,25 @@ def empty_library(configuration: str, corner: str, reason: str, generator: str =
                    left_out=reason)
 
 
+def present_rows(pending: Path = PENDING) -> dict[tuple[str, str, str], str]:
+    """(configuration, cell, corner) -> reason of every row CONFIG:liberty:CELL/CORNER/present."""
+    if not pending.is_file():
+        return {}
+    found = {}
+    for line in pending.read_text().splitlines():
+        match = re.match(r"^([\w.-]+):liberty:([\w.-]+)/([\w.-]+)/present(?:\s+(.*))?$", line)
+        if match:
+            found[match.groups()[:3]] = (match[4] or "").strip()
+    return found
+
+
 def left_out(pending: Path = PENDING) -> set[tuple[str, str, str]]:
     """(configuration, cell, corner) of every cell that the pending list leaves out of a library.
 
     The rows are signoff's own, CONFIG:liberty:CELL/CORNER/present, and give the measured error
     for which the cell stays out until it passes.
     """
-    if not pending.is_file():
-        return set()
-    found = set()
-    for line in pending.read_text().splitlines():
-        match = re.match(r"^([\w.-]+):liberty:([\w.-]+)/([\w.-]+)/present\s", line + " ")
-        if match:
-            found.add(match.groups())
-    return found
+    return set(present_rows(pending))
 
 
 def settings(engine: str, build: Path):
