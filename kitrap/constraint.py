@@ -32,8 +32,8 @@ class Probe:
     rises: bool              # the constrained data edge, or for a pulse the value captured
     data_slew: float         # ns
     clock_slew: float        # ns
-    row: int                 # position in the constraint index of the data slew
-    column: int              # and of the clock slew
+    row: int | None          # position in the constraint index of the data slew, None between entries
+    column: int | None       # and of the clock slew
 
     @property
     def captured(self) -> bool:

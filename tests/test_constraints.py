@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from kitrap.cells import CellSpec
-from kitrap.checks.constraints import Row, compare, failures, sample, written
+from kitrap.checks.constraints import Row, bilinear, compare, failures, sample, slew_at, written
 from kitrap.errors import KitrapError
 from kitrap.liberty import write_library
 from kitrap.libread import read
@@ -95,5 +95,75 @@ def test_nothing_compared_fails():
 
 def test_the_sample_is_fixed():
     chosen = sample(INDEX)
-    assert len(chosen) == 2 * 2 * 2 + 2 * 2
+    assert len(chosen) == 2 * 2 * 2 + 4 * 2 * 2 + 2 * 2
     assert chosen == sample(INDEX)
+
+
+def test_points_between_lie_off_the_index_in_both_axes_and_in_its_last_interval():
+    index = [0.01, 0.1, 0.25, 0.5, 0.75, 1.0, 1.5]
+    between = [probe for probe in sample(index) if probe.row is None]
+    assert len(between) == 4 * 2 * 2
+    for probe in between:
+        assert probe.data_slew not in index and probe.clock_slew not in index
+    pairs = {(probe.data_slew, probe.clock_slew) for probe in between}
+    assert pairs == {(0.055, 1.25), (1.25, 0.055), (0.375, 0.375), (1.375, 1.375)}
+
+
+def test_a_slew_is_placed_by_its_position_on_the_index():
+    assert slew_at(INDEX, 0.5) == pytest.approx(0.255)
+    assert slew_at(INDEX, 1.75) == pytest.approx(1.25)
+    assert slew_at(INDEX, 0) == pytest.approx(0.01)
+    with pytest.raises(KitrapError, match="does not lie between two entries"):
+        slew_at(INDEX, 2)
+    with pytest.raises(KitrapError, match="does not lie between two entries"):
+        slew_at(INDEX, -0.5)
+
+
+# A table whose every entry differs, so a swapped axis or interval shows
+ROWS, COLUMNS = [0.01, 0.5, 1.5], [0.02, 0.4, 1.2]
+VALUES = [[1.0, 2.0, 7.0], [3.0, 11.0, 13.0], [5.0, 17.0, 23.0]]
+
+
+@pytest.mark.parametrize("row, column, expected", [
+    (0.01, 0.02, 1.0), (1.5, 1.2, 23.0), (0.5, 0.4, 11.0),
+    # off the grid in the first axis, then the second, then both
+    (0.255, 0.4, 6.5), (0.5, 0.8, 12.0), (0.255, 0.21, 4.25),
+])
+def test_bilinear_lookup_against_a_hand_calculation(row, column, expected):
+    assert bilinear(ROWS, COLUMNS, VALUES, row, column, "case") == pytest.approx(expected)
+
+
+def test_bilinear_lookup_in_the_last_interval_by_hand():
+    # rows 0.5 to 1.5 at 1.25 (0.75 of the way), columns 0.4 to 1.2 at 1.0 (0.75 of the way)
+    near = 11.0 + 0.75 * (13.0 - 11.0)
+    far = 17.0 + 0.75 * (23.0 - 17.0)
+    assert bilinear(ROWS, COLUMNS, VALUES, 1.25, 1.0, "case") == pytest.approx(near + 0.75 * (far - near))
+    assert bilinear(ROWS, COLUMNS, VALUES, 1.25, 1.0, "case") == pytest.approx(19.25)
+
+
+@pytest.mark.parametrize("row, column", [(1.5001, 0.4), (0.005, 0.4), (0.5, 1.21), (0.5, 0.01)])
+def test_bilinear_lookup_outside_the_index_fails(row, column):
+    with pytest.raises(KitrapError, match="lies outside the written index"):
+        bilinear(ROWS, COLUMNS, VALUES, row, column, "case")
+
+
+def test_bilinear_lookup_on_an_index_that_does_not_rise_fails():
+    with pytest.raises(KitrapError, match="is not two or more rising entries"):
+        bilinear([0.01, 1.5, 0.5], COLUMNS, VALUES, 0.7, 0.4, "case")
+
+
+def test_entries_between_index_points_are_read_bilinearly(tmp_path):
+    cell = read(library(tmp_path)).one("cell", "flop")
+    # setup fall: 0.2 + 0.01 row + 0.001 column, so linear in both, at rows 1.75 and columns 0.5 of the way
+    probe = Probe("setup", False, 1.25, 0.255, None, None)
+    assert written(cell, SPEC, probe, "case") == pytest.approx(0.2 + 0.01 * 1.75 + 0.001 * 0.5)
+    probe = Probe("hold", True, 0.255, 1.25, None, None)
+    assert written(cell, SPEC, probe, "case") == pytest.approx(-0.1 + 0.01 * 0.5 + 0.001 * 1.75)
+
+
+def test_a_table_without_a_clock_axis_read_between_points_fails(tmp_path):
+    path = library(tmp_path)
+    flat = tmp_path / "flat.lib"
+    flat.write_text(path.read_text().replace('index_2 ("0.01, 0.5, 1.5");', ""))
+    with pytest.raises(KitrapError, match="9 values for an index of 3"):
+        written(read(flat).one("cell", "flop"), SPEC, Probe("setup", True, 0.255, 1.0, None, None), "case")

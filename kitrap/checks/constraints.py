@@ -12,10 +12,25 @@ SETUP_HOLD_BOUND = 5e-3      # ns
 PULSE_SHARE = 0.05
 PULSE_FLOOR = 2e-3           # ns
 
-# The sample that CI runs at every corner: each setup and hold edge at the middle of its table and at
-# the slowest data ramp against the fastest clock, and both pulse widths at the middle clock slew.
-TABLE_POINTS = ((1, 1), (2, 0))
-PULSE_COLUMNS = (1,)
+# The sample that CI runs at every corner. Each setup and hold edge is taken at the middle of its table,
+# at the slowest data ramp against the fastest clock, and at points between index points, where a timing
+# tool reads the table by bilinear interpolation. A point between is a position on the index, k + f lying
+# f of the way from entry k to entry k + 1: the first interval of one axis against the last of the other,
+# both ways, the middle interval of both, and three quarters into the last interval of both. Both pulse
+# widths are taken at the middle clock slew.
+def table_points(index: list[float]) -> tuple[tuple[int, int], ...]:
+    middle, last = (len(index) - 1) // 2, len(index) - 1
+    return (middle, middle), (last, 0)
+
+
+def between_points(index: list[float]) -> tuple[tuple[float, float], ...]:
+    last = len(index) - 1
+    middle = (len(index) - 2) // 2 + 0.5
+    return (0.5, last - 0.5), (last - 0.5, 0.5), (middle, middle), (last - 0.25, last - 0.25)
+
+
+def pulse_columns(index: list[float]) -> tuple[int, ...]:
+    return ((len(index) - 1) // 2,)
 
 
 @dataclass
@@ -46,16 +61,28 @@ class Row:
                 f"{self.reference * 1e3:.1f} ps, {self.difference * 1e3:+.1f} ps (bound {bound})")
 
 
+def slew_at(index: list[float], position: float) -> float:
+    """The slew at a position on the index, rounded to 0.1 ps."""
+    entry = math.floor(position)
+    if not 0 <= entry < len(index) - 1 or len(index) < 2:
+        raise KitrapError(f"position {position:g} does not lie between two entries of the index {index}")
+    return round(index[entry] + (position - entry) * (index[entry + 1] - index[entry]), 4)
+
+
 def sample(index: list[float]) -> list[Probe]:
     chosen = [Probe(kind, rises, index[row], index[column], row, column)
-              for kind in ("setup", "hold") for rises in (True, False) for row, column in TABLE_POINTS]
+              for kind in ("setup", "hold") for rises in (True, False) for row, column in table_points(index)]
+    chosen += [Probe(kind, rises, slew_at(index, row), slew_at(index, column), None, None)
+               for kind in ("setup", "hold") for rises in (True, False) for row, column in between_points(index)]
     chosen += [Probe(kind, rises, index[0], index[column], 0, column)
-               for kind in ("high", "low") for rises in (True, False) for column in PULSE_COLUMNS]
+               for kind in ("high", "low") for rises in (True, False) for column in pulse_columns(index)]
     return chosen
 
 
 def sample_text(index: list[float]) -> str:
-    return ", ".join(f"{index[row]:g}/{index[column]:g}" for row, column in TABLE_POINTS) + " ns"
+    on = ", ".join(f"{index[row]:g}/{index[column]:g}" for row, column in table_points(index))
+    off = ", ".join(f"{slew_at(index, row):g}/{slew_at(index, column):g}" for row, column in between_points(index))
+    return f"{on} ns on the index and {off} ns between its points"
 
 
 def numbers(text, where: str) -> list[float]:
@@ -105,13 +132,38 @@ def position(index: list[float], value: float, where: str) -> int:
     raise KitrapError(f"{where}: the written index {index} does not hold {value:g}")
 
 
+def interval(index: list[float], value: float, where: str) -> tuple[int, float]:
+    """The interval of a sorted index that holds value, and the share of the way through it."""
+    if len(index) < 2 or any(second <= first for first, second in zip(index, index[1:])):
+        raise KitrapError(f"{where}: the written index {index} is not two or more rising entries")
+    if not index[0] <= value <= index[-1]:
+        raise KitrapError(f"{where}: {value:g} lies outside the written index {index}")
+    entry = min(max(k for k in range(len(index)) if index[k] <= value), len(index) - 2)
+    return entry, (value - index[entry]) / (index[entry + 1] - index[entry])
+
+
+def bilinear(rows: list[float], columns: list[float], values: list[list[float]], row: float, column: float,
+             where: str) -> float:
+    """A table's value between its points, interpolated in both axes as a timing tool reads it."""
+    first, across = interval(rows, row, f"{where} index_1")
+    second, down = interval(columns, column, f"{where} index_2")
+    near = values[first][second] + down * (values[first][second + 1] - values[first][second])
+    far = values[first + 1][second] + down * (values[first + 1][second + 1] - values[first + 1][second])
+    return near + across * (far - near)
+
+
 def written(cell: Group, spec, probe: Probe, where: str) -> float:
-    """The Liberty entry at the probe's slews."""
+    """The Liberty entry at the probe's slews, interpolated where they lie between index points."""
     if probe.kind in ("setup", "hold"):
         pin = cell.one("pin", spec.data[0])
         group = timing(pin, f"{probe.kind}_rising", f"{where} pin {spec.data[0]}")
         name = "rise_constraint" if probe.rises else "fall_constraint"
-        rows, columns, values = table(group.one(name), f"{where} {probe.kind}_rising {name}")
+        where = f"{where} {probe.kind}_rising {name}"
+        rows, columns, values = table(group.one(name), where)
+        if not columns:
+            raise KitrapError(f"{where}: no index_2")
+        if probe.row is None:
+            return bilinear(rows, columns, values, probe.data_slew, probe.clock_slew, where)
         return values[position(rows, probe.data_slew, where)][position(columns, probe.clock_slew, where)]
     pin = cell.one("pin", spec.clock)
     group = timing(pin, "min_pulse_width", f"{where} pin {spec.clock}")
@@ -123,7 +175,8 @@ def written(cell: Group, spec, probe: Probe, where: str) -> float:
 def figure(spec, probe: Probe) -> str:
     if probe.kind in ("setup", "hold"):
         edge = "rise" if probe.rises else "fall"
-        return f"{probe.kind} {spec.data[0]} {edge} at {probe.data_slew:g}/{probe.clock_slew:g} ns"
+        place = " between index points" if probe.row is None else ""
+        return f"{probe.kind} {spec.data[0]} {edge} at {probe.data_slew:g}/{probe.clock_slew:g} ns{place}"
     return f"{spec.clock} {probe.kind} pulse at {probe.clock_slew:g} ns"
 
 

@@ -93,10 +93,10 @@ def _constraints_stage(corner_file: Path, build: Path):
     grid, rows, lines = _each_cell(corner_file, build, constraints.check_flop, flops_only=True)
 
     misses = constraints.failures(rows)
+    columns = constraints.pulse_columns(grid.constraint)
     lines.append(f"{len(rows)} figures of the fixed sample (each setup and hold edge at data/clock slews "
                  f"{constraints.sample_text(grid.constraint)}, both pulse widths at clock slews "
-                 f"{', '.join(f'{grid.constraint[column]:g}' for column in constraints.PULSE_COLUMNS)} ns), "
-                 f"{len(misses)} missed")
+                 f"{', '.join(f'{grid.constraint[column]:g}' for column in columns)} ns), {len(misses)} missed")
     lines += [("miss: " if not row.passed else "") + row.text() for row in rows]
     return not misses, "\n".join(lines)
 

@@ -117,7 +117,7 @@ The own checks run on what `kitrap characterise` wrote, and each stage prints PA
 | pin capacitance and leakage | one point of each against a direct ngspice run | 5% |
 | table playback | drain and body current, Cgg and Cgd of every device table, off the grid and at biases recorded from a nand2 transient, against ngspice operating points and AC runs | 1% or 1 nA, 2% |
 | trap shift | the delay shift of the arc that about 300 traps move in kitrap_nand2_1 and kitrap_inv_1, against ngspice with the offset computed from the kit's model card | same sign, 25%, 10 times the scatter |
-| constraints | setup and hold of both D edges at data/clock slews 0.5/0.5 and 1.5/0.01 ns, and both pulse widths at a 0.5 ns clock, of every flip-flop at every corner, against ngspice's own search on the same probe deck | 5 ps, and 5% or 2 ps |
+| constraints | setup and hold of both D edges of every flip-flop at every corner, at two points of the constraint index (the middle of both axes, and the slowest data against the fastest clock) and at four between its points (read from the table by bilinear interpolation, as a timing tool reads it: the first interval of one axis against the last of the other both ways, the middle interval of both, and three quarters into the last interval of both), and both pulse widths at the middle clock slew, against ngspice's own search on the same probe deck at the same slews | 5 ps, and 5% or 2 ps |
 | timed paths | a kitrap_dff_1, kitrap_inv_1, kitrap_nand2_1, kitrap_inv_1 and a capturing kitrap_dff_1, with no wires: OpenSTA's data arrival and setup slack from the written Liberty against ngspice on the flat netlists of the same cells, for both data edges; OpenSTA also writes the path's SDF and reads it back | 10%, no warning |
 | mapping | Yosys maps a small adder, a registered adder and a 4-bit counter (with dfflibmap and abc) onto each written library of the cells, and OpenSTA reads each library of the slice, onto which no design maps | no error or warning |
 | functional run in ngspice | the slice's functional deck at ss_125C_1v60 run in ngspice (our solver runs every slice corner in `kitrap characterise`) | every cycle correct |
