@@ -3,8 +3,9 @@ Design review findings
 
 The design review of the plan found twelve cases in which the first plan failed, a second round on
 the changed engine, the table reach and the slice's work items found five more, a review of the engine
-at slice scale found three (findings 18 to 20, in their own section below), and a third review of the
-plan found five (findings 21 to 25, in the last section). The first three rounds worked each case
+at slice scale found three (findings 18 to 20, in their own section below), a third review of the
+plan found five (findings 21 to 25, in the last section), and a review of the probe rule found one
+more (finding 26, the last row). The first three rounds worked each case
 through with short ngspice runs on sky130A. The plan was changed for every one of them, and the table below
 gives the failing case, the change and the test or run that now holds the project to it. Findings whose
 test belongs to a part that is not built yet stand on the pending list under the key given, until the
@@ -801,3 +802,8 @@ and the plan was changed for the other four.
        pins and flip-flops are modules of their own.
      - ``tests/test_layers.py``, which holds every module to the imports of its layer and below and
        fails when one procedure imports another.
+   * - 26
+     - A probe failed on a fast Q, so dfxtp_1's hold at ff jumped 91 ps between slews.
+     - high
+     - Setup and hold take a one-sided push-out, pulses keep both limits.
+     - ``tests/test_sequential.py``, the constraint gate.

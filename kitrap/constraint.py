@@ -1,9 +1,10 @@
 """Constraint layer: the probe stimulus, the relaxed separation, the pass rule and the lockstep search of
 setup, hold and clock pulse widths.
 
-A probe passes when the output, read at a fixed time after the capturing edge, holds the right value and its
-delay from the clock is within 10% of the delay at a relaxed separation, which lies beyond both full input
-ramps plus 2 ns.
+A probe passes when the output, read at a fixed time after the capturing edge, holds the right value, switches
+after the clock's 50% point, and its delay from the clock is pushed out by no more than 10% of the delay at a
+relaxed separation, which lies beyond both full input ramps plus 2 ns. A pulse probe must also not come in more
+than 10% early.
 """
 
 import math
@@ -22,6 +23,7 @@ LEVEL_SHARE = 0.1            # Q must read within this share of the supply from 
 PULSE_BRACKET = (0.0, 2e-9)
 FAR = 1e-6                   # s, the time of an edge that a bench does not use
 TIME_STEP = 1e-15            # s between PWL corners that fall together
+WINDOW_QUANTUM = 1e-9        # s, the run length of a probe is rounded up to whole ones
 MAY_FAIL = ("clock_to_q",)
 PROBE = DECKS / "flop_probe.sp"
 
@@ -125,9 +127,15 @@ def clock_corners(first: int, middle: int, last: int, first_time: float, second_
 
 
 def verdict(result: dict, probe: Probe, reference: float, vdd: float) -> bool:
+    """Setup and hold take a push-out, so a Q that comes in early passes: a data edge near a slow clock
+    ramp can speed CLK to Q by over 10%, and failing that made the pass region pass, fail, pass. A pulse keeps
+    the early limit, because a clock that dips only part way lets D flow through both latches to Q before
+    the clock's edge."""
     right = abs(result["captured"] - probe.captured * vdd) <= LEVEL_SHARE * vdd
     delay = result["clock_to_q"]
-    return right and delay is not None and abs(delay - reference) <= DELAY_SHARE * reference
+    if not right or delay is None or not delay > 0 or delay - reference > DELAY_SHARE * reference:
+        return False
+    return probe.kind in ("setup", "hold") or reference - delay <= DELAY_SHARE * reference
 
 
 def probe_deck(spec: CellSpec, corner, netlist: Path, grid: Grid, folder: Path, template: Path = PROBE) -> Path:
@@ -139,10 +147,12 @@ def probe_deck(spec: CellSpec, corner, netlist: Path, grid: Grid, folder: Path, 
 
 
 def run_probes(deck: Path, cases: list[tuple[Probe, float]], engine: str, tables) -> list[dict]:
-    """One batch; every member runs to the latest reading time of the batch."""
+    """Each member runs to its own reading time rounded up to whole nanoseconds, so that a probe's run does
+    not depend on the batch it is in. Our solver runs the members of one window as one batch."""
     params = [probe_params(probe, value) for probe, value in cases]
-    window = (math.ceil(max(entry["check"] for entry in params) / STEP) + 0.5) * STEP
-    return run_deck(deck, [{**entry, "window": window} for entry in params], engine, tables, MAY_FAIL)
+    for entry in params:
+        entry["window"] = (round(math.ceil(entry["check"] / WINDOW_QUANTUM) * WINDOW_QUANTUM / STEP) + 0.5) * STEP
+    return run_deck(deck, params, engine, tables, MAY_FAIL)
 
 
 def references(spec: CellSpec, corner, deck: Path, chosen: list[Probe], engine: str, tables) -> list[float]:

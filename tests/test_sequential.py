@@ -28,10 +28,21 @@ def tt():
 
 
 # probe verdicts
+@pytest.mark.parametrize("kind", ["setup", "hold"])
 @pytest.mark.parametrize("delay, passed", [(1.099e-10, True), (1.101e-10, False), (0.901e-10, True),
-                                           (0.899e-10, False), (None, False)])
-def test_the_delay_must_stay_within_ten_percent_of_the_relaxed_one(delay, passed):
-    probe = Probe("setup", True, 0.5, 0.5, 1, 1)
+                                           (0.899e-10, True), (1e-12, True), (0.0, False), (-1e-12, False),
+                                           (None, False)])
+def test_setup_and_hold_fail_a_push_out_past_ten_percent_and_a_q_before_the_clock(kind, delay, passed):
+    probe = Probe(kind, True, 0.5, 0.5, 1, 1)
+    captured = 0.0 if kind == "hold" else 1.8
+    assert verdict({"captured": captured, "clock_to_q": delay}, probe, 1e-10, 1.8) is passed
+
+
+@pytest.mark.parametrize("kind", ["high", "low"])
+@pytest.mark.parametrize("delay, passed", [(1.099e-10, True), (1.101e-10, False), (0.901e-10, True),
+                                           (0.899e-10, False), (-1e-12, False), (None, False)])
+def test_a_pulse_must_stay_within_ten_percent_of_the_relaxed_delay_both_ways(kind, delay, passed):
+    probe = Probe(kind, True, 0.01, 0.5, 0, 1)
     assert verdict({"captured": 1.8, "clock_to_q": delay}, probe, 1e-10, 1.8) is passed
 
 

@@ -95,19 +95,29 @@ simulator as
 
     signoff sim signoff/slice.toml read --corner tt_025C_1v80
 
-A flip-flop (kitrap_dff_1, and the kit's dfxtp_1 as its reference) names its clock, its data input and the
-four nodes of its two latches in `cells/cells.toml`. Every deck of a flip-flop sets those nodes with `.ic`
-to the state it needs, in both engines, because a latch that holds has no operating point of its own.
-CLK to Q is a rising_edge arc with the flop storing the opposite of D. Setup and hold of both D edges
-are 3 by 3 tables over the data and clock slews of the kit's constraint index, and min_pulse_width of
-CLK high and low is taken at the same clock slews for each captured value, the longer being written. All
-of them come from one search on one probe deck (`decks/flop_probe.sp`), in which every point runs as a
-member of one batch of our solver, each with its own bracket: -2 to +2 ns for setup and hold, 0 to 2 ns
-for a pulse, both ends run first, and a bracket without a passing and a failing end doubled at most four
-times before the corner stops and names it. A probe passes when Q, read 2 ns after the capturing clock
-ramp, is within a tenth of the supply of its rail and its CLK to Q is within 10% of the delay at a
-relaxed separation (both full ramps plus 2 ns). The search stops below 1 ps and writes the passing end,
-with its sign. Leakage of a flip-flop is taken in three states (`!CLK&!D&!Q`, `!CLK&D&Q`, `CLK&!D&Q`).
+A flip-flop (kitrap_dff_1, and the kit's dfxtp_1 as its reference) names its clock, its data input and
+the four nodes of its two latches in `cells/cells.toml`. Every deck of a flip-flop sets those nodes with
+`.ic` to the state it needs, in both engines, because a latch that holds has no operating point of its
+own. CLK to Q is a rising_edge arc with the flop storing the opposite of D. Setup and hold of both D
+edges are 8 by 8 tables over data and clock slews of 0.01 to 1.5 ns (`cells/cells.toml`), and
+min_pulse_width of CLK high and low is taken at the same clock slews for each captured value, the longer
+being written. The kit's own constraint index has three points (0.01, 0.5 and 1.5 ns), too few for
+bilinear interpolation to follow setup and hold within 5 ps between them. Setup, hold and pulse widths
+all come from one search on one probe deck (`decks/flop_probe.sp`), in which every point runs as a member
+of one batch of our solver, each with its own bracket: -2 to +2 ns for setup and hold, 0 to 2 ns for a
+pulse, both ends run first, and a bracket without a passing and a failing end doubled at most four times
+before the corner stops and names it. A probe passes when Q, read 2 ns after the capturing clock ramp, is
+within a tenth of the supply of its rail, Q crosses after the clock's 50% point, and its CLK to Q is
+pushed out by no more than 10% of the delay at a relaxed separation (both full ramps plus 2 ns). A data
+edge close to a slow clock ramp can make Q more than 10% faster, and such a probe passes, as the kit's
+own `violation_delay_degrade_pct` has it. Note that the relaxed CLK to Q is then longer than the flop's
+delay at its hold, which is optimistic for a hold check downstream. A pulse-width probe must also not
+come in more than 10% early, because a clock pulse that dips only part way lets D flow through both
+latches to Q before the clock's edge. The search stops below 1 ps and writes the passing end, with its
+sign. The kit's dfxtp_1 is left out of the ff_n40C_1v95 library, because at fast data slews its setup of
+a falling D jumps near a clock slew of 1.43 ns, where CLK to Q stays close to the 10% push-out over a
+wide range of separations (`signoff/pending` gives the measured miss). Leakage of a flip-flop is taken in
+three states (`!CLK&!D&!Q`, `!CLK&D&Q`, `CLK&!D&Q`).
 
 The own checks run on what `kitrap characterise` wrote, and each stage prints PASS or FAIL with its time
 (`make check`, which runs `kitrap check corners/ci.toml`):
