@@ -297,6 +297,10 @@ tt and at ff, -40 C, and takes the stack nodes of the row just deselected to -0.
 tables' reach, so the side states keep their address. That energy is listed in ``signoff/pending``
 (``slice/energy_address_change``).
 
+The three libraries do not bound the temperature range. At ss and 1.60 V the slice reads more slowly at
+-40 C than at 125 C, so ss_125C_1v60 is not the slow end, and a design that must work cold needs that
+corner characterised.
+
 Our solver gave the following at the three corners. They are the figures of the samples in ``lib/slice``,
 written by ``kitrap characterise corners/ci.toml``, which signoff's rebuilt check holds to each fresh build. The delays are CLK to DOUT at the smallest load and at
 max_capacitance, at a CLK transition of 0.01 ns.

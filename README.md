@@ -6,8 +6,11 @@ single oxide traps placed on chosen transistors, each of which raises the thresh
 goal is Liberty that OpenSTA and Yosys read, with the read access time, the cycle time and the setup and
 hold of address, data and write enable. Today the leaf cells, flip-flops among them, are characterised at
 three corners, and the slice passes its functional run and has its read access, pin capacitance, leakage
-and energy written as Liberty at three corners without traps. Its traps, cycle time, setup and hold are
-not built yet (`signoff/pending` lists every part that is still missing).
+and energy written as Liberty at three corners without traps (tt_025C_1v80, ss_125C_1v60 and
+ff_n40C_1v95). The three libraries do not bound the temperature range. At ss and 1.60 V the slice reads
+more slowly at -40 C than at 125 C, so ss_125C_1v60 is not the slow end, and a design that must work cold
+needs that corner characterised. The slice's traps, cycle time, setup and hold are not built yet
+(`signoff/pending` lists every part that is still missing).
 
 The numbers come from our own transient solver, which runs the same SPICE decks as ngspice over device
 tables that ngspice sweeps once for each device, process and temperature. ngspice runs every deck as the
