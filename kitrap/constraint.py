@@ -150,8 +150,9 @@ def run_probes(deck: Path, cases: list[tuple[Probe, float]], engine: str, tables
     """Each member runs to its own reading time rounded up to whole nanoseconds, so that a probe's run does
     not depend on the batch it is in. Our solver runs the members of one window as one batch."""
     params = [probe_params(probe, value) for probe, value in cases]
+    steps = round(WINDOW_QUANTUM / STEP)
     for entry in params:
-        entry["window"] = (round(math.ceil(entry["check"] / WINDOW_QUANTUM) * WINDOW_QUANTUM / STEP) + 0.5) * STEP
+        entry["window"] = (math.ceil(entry["check"] / WINDOW_QUANTUM) * steps + 0.5) * STEP
     return run_deck(deck, params, engine, tables, MAY_FAIL)
 
 

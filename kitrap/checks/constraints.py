@@ -64,7 +64,7 @@ class Row:
 def slew_at(index: list[float], position: float) -> float:
     """The slew at a position on the index, rounded to 0.1 ps."""
     entry = math.floor(position)
-    if not 0 <= entry < len(index) - 1 or len(index) < 2:
+    if not 0 <= entry < len(index) - 1:
         raise KitrapError(f"position {position:g} does not lie between two entries of the index {index}")
     return round(index[entry] + (position - entry) * (index[entry + 1] - index[entry]), 4)
 
